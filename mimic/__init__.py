@@ -1,0 +1,1 @@
+"""mimic-pump measurement and bench code"""

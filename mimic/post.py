@@ -1,0 +1,107 @@
+"""Figures from the raw files that the plain decks write"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure, raw
+from .bench import (FIRST_EDGE, PERIOD, WINDOW, BenchError, fail, figure, progress,
+                    range_current, run_dir)
+
+SKEW = 1e-9
+CYCLES = 3
+STARTUP_TOLERANCE = 5e-3
+VGP_SPAN = 0.2
+ACQUIRE_LEVEL = 0.30
+
+
+def _path(name):
+    return os.path.join(run_dir(), name)
+
+
+def function():
+    """Worst gain error over the window, from opposite skews."""
+    current = range_current()
+    start = FIRST_EDGE + PERIOD / 2
+    worst = 0.0
+    for point in WINDOW:
+        charges = {}
+        for sign, label in ((1, "1n"), (-1, "-1n")):
+            plot = raw.plot(_path(f"function_{point:.2f}_{label}.raw"))
+            charges[sign] = measure.charge_per_cycle(plot.scale, plot["ilpf"], start, PERIOD, CYCLES)
+        error = measure.gain_error_pct(charges[1], charges[-1], SKEW, current)
+        offset = -(charges[1] + charges[-1]) / 2 / current
+        progress(f"VCTRL {point:.2f} V: gain error {error:+.2f} %, offset {offset * 1e12:+.1f} ps")
+        worst = max(worst, abs(error))
+    figure("gain_err_pct", worst)
+
+
+def mismatch():
+    """Worst |mismatch| over the window and the signed mismatch at 0.40 V."""
+    plot = raw.plot(_path("mismatch.raw"))
+    v, iup, idn = plot.scale, plot["iup"], plot["idn"]
+    worst, where = measure.worst_mismatch(v, iup, idn, WINDOW[0], WINDOW[-1])
+    progress(f"worst {worst:.3f} % at {where:.2f} V")
+    figure("worst_pct", worst)
+    figure("at040_pct", measure.mismatch_at(v, iup, idn, 0.40))
+
+
+def startup():
+    """Settling of REP and X to VCTRL after RESET_B, with VGP in its range."""
+    release = float(os.environ.get("STARTUP_RELEASE", "1.5e-6"))
+    worst = 0.0
+    for point in ("0.30", "0.50"):
+        plot = raw.plot(_path(f"startup_{point}.raw"))
+        t = plot.scale
+        vctrl = plot["v(vctrl)"]
+        good = ((np.abs(plot["v(xdut.rep)"] - vctrl) <= STARTUP_TOLERANCE)
+                & (np.abs(plot["v(xdut.x)"] - vctrl) <= STARTUP_TOLERANCE)
+                & (np.abs(plot["v(xdut.vgp)"] - plot["v(xdut.vbp)"]) <= VGP_SPAN))
+        settle = measure.settle_time(t, good, release)
+        after = t >= release
+        slope = np.abs(np.gradient(plot["v(xdut.vgp)"][after], t[after])).max()
+        progress(f"VCTRL {point} V: VGP slews at most {slope * 1e-6:.3f} V/us")
+        if settle is None:
+            settle = t[-1] - release
+            progress(f"VCTRL {point} V: not settled by the end of the run; "
+                     f"printing the run length after release, {settle * 1e6:.2f} us, as a lower bound")
+        else:
+            progress(f"VCTRL {point} V: settled {settle * 1e6:.3f} us after release")
+        worst = max(worst, settle)
+    figure("settle_us", worst * 1e6)
+
+
+def acquire():
+    """Time for VCTRL to rise from 0 V to 0.30 V with REF leading."""
+    plot = raw.plot(_path("acquire.raw"))
+    reach = measure.first_crossing(plot.scale, plot["v(vctrl)"], ACQUIRE_LEVEL)
+    figure("reach_us", (reach - FIRST_EDGE) * 1e6)
+
+
+def noise():
+    """Output current noise at 1 MHz, an estimate from .noise."""
+    plot = raw.plot(_path("noise.raw"))
+    frequency = np.real(plot.scale)
+    density = np.abs(plot["onoise_spectrum"])
+    value = float(np.exp(np.interp(np.log(1e6), np.log(frequency), np.log(density))))
+    progress("estimate from .noise of the static pump with both sources on; "
+             "ngspice has no periodic noise analysis")
+    figure("in_1mhz_pa", value * 1e12)
+
+
+BENCHES = {"function": function, "mismatch": mismatch, "startup": startup,
+           "acquire": acquire, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        fail(f"usage: python3 -m mimic.post {{{'|'.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[0]]()
+    except (raw.RawError, measure.MeasureError, BenchError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,33 @@
+"""Static phase offset bench: the skew of zero net charge at VCTRL = 0.40 V"""
+
+import sys
+
+import numpy as np
+
+from . import measure, raw
+from .bench import BenchError, FIRST_EDGE, PERIOD, fail, figure, progress
+from .skew import zero_skew
+
+
+def main():
+    try:
+        crossing, slope, plots = zero_skew()
+        plot = plots[-1]
+        t = plot.scale
+        start = FIRST_EDGE + PERIOD / 2
+        vdd = float(np.max(plot["v(xdut.dn)"]))
+        edge = measure.first_crossing(t, plot["v(xdut.dn)"], vdd / 2, after=start)
+        x_error = np.interp(edge, t, plot["v(xdut.x)"] - plot["v(vctrl)"])
+        source = plot["v(xdut.xcore.iup)"][t >= start]
+    except (raw.RawError, measure.MeasureError, BenchError) as error:
+        fail(str(error))
+    progress(f"V(X) - V(VCTRL) at the DN edge {x_error * 1e3:+.3f} mV; "
+             f"up switch source node {source.min():.3f} to {source.max():.3f} V")
+    figure("offset_ps", crossing * 1e12)
+    figure("slope_err_pct", abs(slope))
+    figure("x_dn_mv", x_error * 1e3)
+    figure("up_source_v", float(source.min()))
+
+
+if __name__ == "__main__":
+    main()
