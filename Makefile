@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := mp_bias mp_isrc mp_sw mp_ramp mp_ubuf mp_lpf
 CONFIG := signoff/mimic_pump.toml
 CORNER ?= tt
+BENCHES := function mismatch spo ripple pm_replica pm_buffer startup power acquire noise
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/spice/mp_pfd.spice
 
@@ -29,6 +30,17 @@ build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py
 # one bench at one corner while designing: make sim BENCH=spo CORNER=tt
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# whole macro at typical: every bench once, one table
+table: netlist
+	@mkdir -p build
+	@for bench in $(BENCHES); do \
+	  echo "running $$bench at $(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) > build/table_$$bench.log 2>&1 || { tail -20 build/table_$$bench.log; exit 1; }; \
+	done
+	@head -2 build/signoff/mimic_pump.sim.function/spec/table.md > build/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/mimic_pump.sim.$$bench/spec/table.md >> build/table.md; done
+	@cat build/table.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Unity-gain buffer for the idle switch node, with its hold capacitor} 40 -900 0 0 0.4 0.4 {}
 T {Class-A output: 200 uA source, the NMOS driver sinks well past 100 uA} 40 -860 0 0 0.25 0.25 {}
-T {2.2 k over 1/gm2 puts a left-half-plane zero near the output pole} 40 -830 0 0 0.25 0.25 {}
+T {3.7 k with 2.2 pF puts the Miller zero on the output pole of the 6 pF load} 40 -830 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -760 2 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -730 2 0 {name=p2 lab=VSS}
 C {ipin.sym} 40 -700 0 0 {name=p3 lab=VBP}
@@ -51,11 +51,11 @@ C {lab_pin.sym} 420 -410 0 1 {name=l9 lab=S}
 C {lab_pin.sym} 380 -380 0 0 {name=l10 lab=INM}
 C {lab_pin.sym} 420 -350 0 1 {name=l11 lab=D2}
 C {lab_pin.sym} 420 -380 0 1 {name=l12 lab=S}
-T {mirror, diode on the INM side} 160 -280 0 0 0.2 0.2 {}
+T {mirror, diode on the INM side, 18 um2 for offset} 160 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -220 0 0 {name=M4
-l=1u
-w=8u
-ng=2
+l=1.5u
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -65,9 +65,9 @@ C {lab_pin.sym} 180 -220 0 0 {name=l14 lab=D2}
 C {lab_pin.sym} 220 -190 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -220 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -220 0 0 {name=M3
-l=1u
-w=8u
-ng=2
+l=1.5u
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -76,7 +76,7 @@ C {lab_pin.sym} 420 -250 0 1 {name=l17 lab=D2}
 C {lab_pin.sym} 380 -220 0 0 {name=l18 lab=D2}
 C {lab_pin.sym} 420 -190 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -220 0 1 {name=l20 lab=VSS}
-T {output stage, 200 uA, gm2 near 2 mS} 560 -580 0 0 0.2 0.2 {}
+T {output stage, 200 uA; M5 width sets zero offset} 560 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -520 0 0 {name=M6
 l=2u
 w=160u
@@ -91,8 +91,8 @@ C {lab_pin.sym} 620 -490 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 620 -520 0 1 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -220 0 0 {name=M5
 l=0.5u
-w=40u
-ng=8
+w=60u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -101,10 +101,10 @@ C {lab_pin.sym} 620 -250 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 580 -220 0 0 {name=l26 lab=D1}
 C {lab_pin.sym} 620 -190 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 -220 0 1 {name=l28 lab=VSS}
-T {Miller} 760 -440 0 0 0.2 0.2 {}
+T {Miller, 2.2 pF over 3.7 k} 760 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -380 0 0 {name=RC
 w=1e-6
-l=8e-6
+l=14e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -115,17 +115,17 @@ C {lab_pin.sym} 800 -410 0 0 {name=l29 lab=D1}
 C {lab_pin.sym} 800 -350 0 0 {name=l30 lab=NC}
 C {sg13g2_pr/cap_cmim.sym} 800 -240 0 0 {name=CC
 model=cap_cmim
-w=20e-6
-l=20e-6
+w=38e-6
+l=38e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -270 0 0 {name=l31 lab=NC}
 C {lab_pin.sym} 800 -210 0 0 {name=l32 lab=OUT}
-T {C_X, 1.5 pF hold} 960 -440 0 0 0.2 0.2 {}
+T {C_X, 6 pF hold against charge sharing} 960 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -380 0 0 {name=CX
 model=cap_cmim
-w=31.6e-6
-l=31.6e-6
+w=63e-6
+l=63e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 -410 0 0 {name=l33 lab=OUT}

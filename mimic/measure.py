@@ -107,6 +107,10 @@ def phase_margin(frequency, loop):
     magnitude = np.abs(loop)
     if magnitude[0] <= 1.0:
         raise MeasureError("loop gain is below one at the lowest frequency")
+    phase = np.unwrap(np.angle(loop))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    if abs(phase[0]) >= np.pi / 2:
+        raise MeasureError(f"loop gain starts at {np.degrees(phase[0]):.0f} deg: not negative feedback")
     below = np.nonzero(magnitude <= 1.0)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls to one")
@@ -116,8 +120,6 @@ def phase_margin(frequency, loop):
     m0, m1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])
     share = m0 / (m0 - m1)
     crossover = 10 ** (f0 + share * (f1 - f0))
-    phase = np.unwrap(np.angle(loop))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     at = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return float(180.0 + np.degrees(at)), float(crossover)
 

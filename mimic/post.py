@@ -90,7 +90,23 @@ def noise():
     figure("in_1mhz_pa", value * 1e12)
 
 
-BENCHES = {"function": function, "mismatch": mismatch, "startup": startup,
+def pm_replica():
+    """Phase margin and crossover of the replica loop."""
+    plot = raw.plot(_path("pm_replica.raw"))
+    margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
+    figure("pm_deg", margin)
+    figure("fc_mhz", crossover * 1e-6)
+
+
+def pm_buffer():
+    """Phase margin and unity-gain frequency of the buffer loop."""
+    plot = raw.plot(_path("pm_buffer.raw"))
+    margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
+    figure("pm_deg", margin)
+    figure("gbw_mhz", crossover * 1e-6)
+
+
+BENCHES = {"function": function, "pm_replica": pm_replica, "pm_buffer": pm_buffer, "mismatch": mismatch, "startup": startup,
            "acquire": acquire, "noise": noise}
 
 

@@ -130,6 +130,12 @@ def test_phase_margin_two_pole_loop():
     assert margin == pytest.approx(expected_pm, abs=0.5)
 
 
+def test_phase_margin_positive_feedback_fails():
+    plot = case("loop.raw")
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(plot.scale, -plot["loop"])
+
+
 def test_phase_margin_no_crossing_fails():
     f = np.logspace(3, 6, 31)
     with pytest.raises(measure.MeasureError):

@@ -29,3 +29,24 @@ With its gate at VDD and its source at 0.50 V, a 4 um NMOS up switch needed 0.6 
 
 ## mp_isrc: idle units leaked into the 25 uA range
 In the 25 uA range the three idle main units had their cascode gates at the rails while the cascode sources floated to the same rail, so each cascode sat at zero gate-source voltage. At ff, 85 C their leakage gave 1.2 % mismatch. Each idle unit now carries its current in a small dump switch, so its cascode is reverse-biased. The sources keep their current, so the loads on VBN, VBP and VGP do not change with RANGE.
+
+## mp_pfd: reset overlap of 690 ps
+In the first cut the flip-flops' own reset ended the pulses, and each cross-coupled NAND pair drove its 30 fF load directly. The clear took about 250 ps to reach Q, and the falling output of a pair is two gates deep, so the overlap was 690 ps at tt with one dlygate4sd1_1 and would have stayed above 500 ps without it. The pulses are now gated by the delayed clear, which ends them 50 to 95 ps before the flip-flops reset, and the pairs drive buffers. The overlap is 209 to 385 ps over the four corners.
+
+## mp_pfd: small-skew gain 15 % high and a width offset
+Both-set was first detected by one NAND on Q. As the later flip-flop set, the switching NAND loaded its Q with Miller charge, so a 20 ps skew gave a 23.1 ps net pulse width and a 1 ns skew 1009 ps. The NAND's unequal pin loads also left a 1.4 ps width difference at zero skew. Detection now uses two NOR gates on Q_N with their pins swapped. The net width is 20.6 ps at 20 ps skew, 1000.8 ps at 1 ns and 0.00 ps at zero skew (tt, 30 fF loads).
+
+## mp_ubuf: C_X of 1.5 pF let X move during the skew part of a pulse
+While one steering pair is on OUT, the other current flows alone into X, and the buffer cannot answer within a few hundred ps. When the second pair switches, its source node (about 0.12 pF on the down side, more on the up side) moves from X to OUT, which costs about I x C_S / C_X of charge per unit skew. With 1.5 pF the net charge over skew came out 17 to 25 % low. C_X is now 6 pF of cap_cmim (63 x 63 um), and the slope is within 1 to 6 % away from zero skew (tt, both ranges).
+
+## mp_ubuf: 44 deg phase margin with the 6 pF hold capacitor
+The output pole gm2 / C_X fell to about 50 MHz, below the 78 MHz crossover set by 0.6 pF and 2.2 kohm. The Miller capacitor is now 2.2 pF and the nulling resistor 3.7 kohm, which places the zero near the output pole. The margin is 60.6 to 86.0 deg over the four corners (crossover 63 to 108 MHz). The mirror was enlarged to 12/1.5 um for offset, and M5 was widened to 60 um so that its gate sits at the diode voltage. The systematic offset is then at most 0.51 mV.
+
+## Benches: replica loop not settled in the transient benches
+The first function run took its operating point with RESET_B low, so mp_ramp sat parked and the replica loop needed about 1 us after the release to servo the up current. The 25 ns transient saw a static up/down error and read offsets of -45 to -66 ps (function bench, tt). The transient benches now take the operating point with RESET_B high and the two phase flip-flops' Q held low by .ic, so the loop starts settled; only the startup bench ramps the supply with RESET_B low.
+
+## Whole macro: gain 16 to 18 % low at VCTRL = 0.30 V with the first PFD and C_X
+The first whole-macro function run at tt read gain errors of -16.3 % (25 uA) and -18.2 % (100 uA) at 0.30 V. A sweep of net charge over skew with VCTRL held (tt, 25 uA) showed a slope of 17 uA instead of 26 uA between -500 and -150 ps and 10 uA between +10 and +60 ps. Two causes added up: the first PFD's clear detection loaded one flip-flop's Q more than the other's, and X moved at I/C_X during the skew part of a pulse, so the second pair's source node carried C_S times that step into OUT. The PFD now detects both-set on Q_N with equal loads, and C_X is 6 pF; the function bench then read -6.8 % and -8.1 % at tt.
+
+## mp_sw: unequal PFD loads and 1 fC of switch charge per cycle
+The first cut had 24u up switches and 6u down switches. The PFD's UP and DN paths then differed by 21 to 37 ps, and at zero skew the pump left +1.07 fC per cycle in the control node (tt, 25 uA range, held at 0.40 V), an offset of about -43 ps. The charge does not come from the steering current. Replayed gate waveforms on switch pairs with no current give the same figure. The two pairs are both NMOS with gates in phase, so whatever a pair leaves in OUT, the other pair adds to it instead of cancelling it. The size is set by how the complementary gates cross (near the switch threshold) and it grows with switch width and gate load: +0.59, +0.77 and +1.07 fC at equal widths of 16u, 20u and 24u (tt), and +0.91 to +2.14 fC at ff, 85 C. All four switches are now 16u, which still holds the up current within 1 % to 0.53 V at ss, 0 C, 100 uA. A 1u dummy on each source node, gated by UPB or DNB, takes the rest back, and 1u dummies from UP and DN to VSS keep the four gate loads equal. Held at 0.40 V, the net charge at zero skew is now +0.006 fC at tt and -0.14 to +0.24 fC at the other corners (25 uA range). The spo bench gives -7.1 to +5.4 ps (25 uA) and -2.0 to +0.5 ps (100 uA) over the four corners.

@@ -1,0 +1,76 @@
+# mimic-pump
+
+mimic-pump is the charge pump and loop filter of a 160 MHz clock-and-data-recovery PLL for an optical
+link, in IHP SG13G2 at 1.2 V. A replica branch copies the pump's sources and switches, and an
+amplifier servos the up current until the replica node sits at the control voltage, so the up and
+down currents match across the VCO's 0.30 to 0.50 V fine-tune window. A unity-gain buffer holds the
+idle switch node at the control voltage, so no charge is shared when the current is steered. The
+phase-error pulses come from a tri-state PFD built of the kit's standard cells. The pump has two
+ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
+
+## Block diagram
+
+```
+ REF, FB -----> mp_pfd ---- UP, UPB, DN, DNB ----+
+ RESET_B -----> (sg13g2 cells)                    |
+                                                  v
+ IBIAS --> mp_bias -- VBN VBNC VBP VBPC --> +---------------- mp_core ----------------+
+ (10 uA)                                    | mp_isrc --IUP/IDN--> mp_sw --OUT--------+---+--> VCTRL
+ RANGE ---------------------------------->  |   ^ VGP   IUPR/IDNR    |  |             |   |
+                                            |   |                   X  REP           | mp_lpf
+                                            |   +-- VGPA <- mp_ramp <-(REP, VCTRL)    | 2 k + 20 p,
+                                            +-----------------------------------------+ 2 p shunt
+                           mp_ubuf (unity gain): VCTRL --> X, with C_X
+```
+
+| block | view | job |
+|---|---|---|
+| mp_bias | xschem | cascoded NMOS and PMOS mirror bias from the 10 uA reference |
+| mp_isrc | xschem | 25 uA units: main branch 1 or 4 units by RANGE, replica 4 units; each up unit a fixed share on VBP and a servoed trim share on VGP |
+| mp_sw | xschem | NMOS current-steering pairs into OUT or X, replica copies always on into REP |
+| mp_ramp | xschem | replica amplifier with the REP compensation network; parks at its balance point while RESET_B is low |
+| mp_ubuf | xschem | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X |
+| mp_lpf | xschem | 2 kohm rppd and 20 pF cap_cmim, 2 pF cap_cmim in parallel |
+| mp_core | SPICE (spice/mp_core.spice) | mp_isrc, mp_sw and mp_ramp; VGPA, VGP and REP are ports |
+| mp_pfd | SystemVerilog (rtl/mp_pfd.sv) | tri-state PFD of sg13g2 cells with RESET_B; SPICE built by scripts/pfd_spice.py |
+| mimic_pump | SPICE (spice/mimic_pump.spice) | the macro: VDD VSS IBIAS REF FB RESET_B RANGE VCTRL |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the `signoff` command, which judges every row of the specification at every
+corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
+
+Run the main job, which builds the netlists and runs every bench once on the whole macro at
+typical, printing the table of results:
+
+    make table
+
+Run the tests of the measurement code:
+
+    make test
+
+`make sim BENCH=spo CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
+sign-off (all four corners, both ranges, the Monte Carlo rows). CI (`.ci/run`) installs the Python
+packages, builds everything from source, runs the tests and then `signoff run` on
+`signoff/mimic_pump.toml`.
+
+Tools used as installed on the machine: ngspice 45, xschem, Yosys with read_slang, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (from PyPI).
+
+## Files
+
+| path | contents |
+|---|---|
+| cells/ | leaf cells, xschem schematics and symbols |
+| spice/ | hand-written SPICE of mp_core and mimic_pump |
+| rtl/ | the PFD netlist |
+| benches/ | ngspice decks; benches/frame.inc is the common bench frame |
+| mimic/ | measurement code (raw files, extractors) and the command benches spo and ripple |
+| tests/ | pytest cases of the extractors; tests/cases holds the synthetic raw files and their generator |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| docs/ | design failures and the review table |
