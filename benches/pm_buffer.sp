@@ -39,21 +39,6 @@ ac dec 40 1e3 1e10
 let tv = -ac1.v(x) / ac1.v(inm)
 let ti = i(vinj) / (1 - i(vinj))
 let loop = (tv * ti - 1) / (tv + ti + 2)
-let gain_db = db(loop)
-let phase_deg = 180 / pi * cph(loop)
-let phase_low = phase_deg[0]
-let gain_low = gain_db[0]
-
-* a loop that does not start as negative feedback above 0 dB has no margin
-if abs(phase_low) < 90 and gain_low > 0
-  meas ac gbw when gain_db = 0 fall = 1
-  meas ac phase_gbw find phase_deg when gain_db = 0 fall = 1
-  let pm = 180 + phase_gbw
-  let gbw_mhz = gbw / 1e6
-  echo gbw_mhz = $&gbw_mhz
-  echo pm_deg = $&pm
-else
-  echo pm_deg = none: low-frequency loop gain $&gain_low dB at $&phase_low deg
-end
+write pm_buffer.raw loop
 .endc
 .end

@@ -18,7 +18,7 @@ C {iopin.sym} 40 -500 0 0 {name=p11 lab=OUT}
 C {iopin.sym} 40 -460 0 0 {name=p12 lab=X}
 C {iopin.sym} 40 -420 0 0 {name=p13 lab=REP}
 T {NMOS steering pairs and their always-on replica copies} 40 -1000 0 0 0.30 0.30 {}
-T {Every PFD output drives 16u of switch and 1u of dummy gate.} 40 -960 0 0 0.22 0.22 {}
+T {Every PFD output drives 16u of switch and 2.5u of dummy gate.} 40 -960 0 0 0.22 0.22 {}
 T {up pair} 300 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -640 0 0 {name=M1
 l=0.13u
@@ -30,7 +30,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 360 -670 2 0 {name=l_M1_d lab=IUP}
 C {lab_pin.sym} 320 -640 0 0 {name=l_M1_g lab=UP}
-C {lab_pin.sym} 360 -610 2 0 {name=l_M1_s lab=OUT}
+C {lab_pin.sym} 360 -610 2 0 {name=l_M1_s lab=SN}
 C {lab_pin.sym} 360 -640 2 0 {name=l_M1_b lab=VSS}
 T {16u: up current within 1 % to 0.53 V at ss, 0 C, 100 uA} 410 -652 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -480 0 0 {name=M2
@@ -54,7 +54,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 360 -270 2 0 {name=l_M3_d lab=OUT}
+C {lab_pin.sym} 360 -270 2 0 {name=l_M3_d lab=SN}
 C {lab_pin.sym} 320 -240 0 0 {name=l_M3_g lab=DN}
 C {lab_pin.sym} 360 -210 2 0 {name=l_M3_s lab=IDN}
 C {lab_pin.sym} 360 -240 2 0 {name=l_M3_b lab=VSS}
@@ -95,36 +95,39 @@ C {lab_pin.sym} 960 -270 2 0 {name=l_M6_d lab=REP}
 C {lab_pin.sym} 920 -240 0 0 {name=l_M6_g lab=VDD}
 C {lab_pin.sym} 960 -210 2 0 {name=l_M6_s lab=IDNR}
 C {lab_pin.sym} 960 -240 2 0 {name=l_M6_b lab=VSS}
-T {injection trim} 900 -120 0 0 0.25 0.25 {}
-T {The two pairs leave about +0.6 fC per cycle in OUT at zero skew. The dummies on the source nodes,} 900 -90 0 0 0.18 0.18 {}
-T {gated by UPB and DNB, take it back (about -0.6 fC per um at tt). The dummies to VSS give UP and DN the same load.} 900 -65 0 0 0.18 0.18 {}
+T {feedthrough} 900 -120 0 0 0.25 0.25 {}
+T {UP and DN edges come about 70 ps before the opposite UPB and DNB edges (make-before-break),} 900 -90 0 0 0.18 0.18 {}
+T {so no dummy can cancel them in time. R1 and C12 hold the doublet on SN and pass its average to OUT.} 900 -65 0 0 0.18 0.18 {}
+T {C12 returns to X, which follows VCTRL, so the loop filter is unchanged at loop frequencies.} 900 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 40 0 0 {name=MD1
 l=0.13u
-w=1u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 10 2 0 {name=l_MD1_d lab=IUP}
+C {lab_pin.sym} 960 10 2 0 {name=l_MD1_d lab=SN}
 C {lab_pin.sym} 920 40 0 0 {name=l_MD1_g lab=UPB}
-C {lab_pin.sym} 960 70 2 0 {name=l_MD1_s lab=IUP}
+C {lab_pin.sym} 960 70 2 0 {name=l_MD1_s lab=SN}
 C {lab_pin.sym} 960 40 2 0 {name=l_MD1_b lab=VSS}
+T {2.5u: SN flat during the pulse} 1000 28 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 200 0 0 {name=MD2
 l=0.13u
-w=1u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 170 2 0 {name=l_MD2_d lab=IDN}
+C {lab_pin.sym} 960 170 2 0 {name=l_MD2_d lab=SN}
 C {lab_pin.sym} 920 200 0 0 {name=l_MD2_g lab=DNB}
-C {lab_pin.sym} 960 230 2 0 {name=l_MD2_s lab=IDN}
+C {lab_pin.sym} 960 230 2 0 {name=l_MD2_s lab=SN}
 C {lab_pin.sym} 960 200 2 0 {name=l_MD2_b lab=VSS}
+T {load dummies, UP and DN} 1240 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 40 0 0 {name=MD3
 l=0.13u
-w=1u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -136,7 +139,7 @@ C {lab_pin.sym} 1260 70 2 0 {name=l_MD3_s lab=VSS}
 C {lab_pin.sym} 1260 40 2 0 {name=l_MD3_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MD4
 l=0.13u
-w=1u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -146,6 +149,29 @@ C {lab_pin.sym} 1260 170 2 0 {name=l_MD4_d lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l_MD4_g lab=DN}
 C {lab_pin.sym} 1260 230 2 0 {name=l_MD4_s lab=VSS}
 C {lab_pin.sym} 1260 200 2 0 {name=l_MD4_b lab=VSS}
+T {spike filter} 1540 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1580 40 0 0 {name=R1
+w=8e-6
+l=2e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1580 10 0 0 {name=l_R1_p lab=SN}
+C {lab_pin.sym} 1580 70 0 0 {name=l_R1_m lab=OUT}
+T {74 ohm: 7 mV at 100 uA} 1610 28 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 200 0 0 {name=C12
+model=cap_cmim
+w=52e-6
+l=52e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1580 170 0 0 {name=l_C12_p lab=SN}
+C {lab_pin.sym} 1580 230 0 0 {name=l_C12_m lab=X}
+T {4 pF, 300 ps with R1. Hazard: a smaller C12 lets SN lift} 1610 188 0 0 0.20 0.20 {}
+T {during the overlaps and steers up current into X (offset +14 ps at ff_hot with 2 pF).} 1610 208 0 0 0.20 0.20 {}
 T {wire loads} 1400 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1440 -640 0 0 {name=C1
 model=cparasitic
@@ -224,3 +250,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1920 -530 2 0 {name=l_C11_p lab=REP}
 C {lab_pin.sym} 1920 -470 2 0 {name=l_C11_m lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2040 -500 0 0 {name=C13
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 -530 2 0 {name=l_C13_p lab=SN}
+C {lab_pin.sym} 2040 -470 2 0 {name=l_C13_m lab=VSS}

@@ -39,6 +39,21 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
 
 RESULTS_TABLE
 
+## Departures from the plan
+
+- mp_ramp and mp_core have a RESET_B port. While RESET_B is low, mp_ramp shorts its inputs and its
+  first-stage outputs and diode-connects its output PMOS, so VGP settles within 40 to 85 mV of VBP
+  and the amplifier leaves reset at its balance point. A plain switch from VGP to VBP loaded VBP with
+  the 20 pF Miller capacitor and slowed the bias after the supply ramp (docs/failures.md).
+- Every steering switch is an NMOS pass device, 16 um, with 1 um dummies, so that the PFD's four
+  outputs see one load and the up switch keeps its headroom at ss_cold (R9 allows either type).
+- C_X is 6 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
+  charge slope near zero skew was 17 to 25 % low (docs/failures.md).
+- The PFD detects both-set on Q_N with two NOR gates of equal load, and ends the pulses through a
+  gated path rather than through the flip-flops' own reset, which alone gave a 690 ps overlap.
+- Idle main units in the 25 uA range keep their current in a small dump switch, so the loads on
+  VBN, VBP and VGP do not change with RANGE; this costs about 150 uA in the 25 uA range.
+
 ## Running it
 
 The project needs the `signoff` command, which judges every row of the specification at every
