@@ -18,11 +18,12 @@ brought the three cases below. Each held for the plan as written.
        0.45 fC (18 ps at 25 uA) for 3 mV and 0.15 pF, against 12 ps. The spo bench ran
        without mismatch, so no row saw it.
      - high
-     - The buffer's input pair is large (offset sigma about 1.3 mV in 12 seeds at tt) and its
-       systematic offset is below 0.7 mV. Switches segmented by range, so that C_S scales with
+     - The buffer's input pair and mirror are large (offset sigma 1.09 mV over 24 fixed seeds at
+       tt, amplifier alone) and its systematic offset is at most 0.6 mV. Switches segmented by range, so that C_S scales with
        the current, are not built yet.
      - Own row ``spo_mismatch``: spo with fixed-seed mismatch in every block (PFD cells, core,
-       buffer), 6 samples at tt, both ranges.
+       buffer), 6 samples at tt, both ranges. Still open: -28.9 to +48.1 ps (schematic, signoff
+       run), listed in ``signoff/pending``.
    * - The PFD that ngspice simulates comes from the source netlist, while the stock OpenROAD
        flow may buffer, resize or remove cells (part of the reset delay chain, a buffer in the
        REF path only), which moves the overlap and the path matching without any violation
@@ -39,4 +40,6 @@ brought the three cases below. Each held for the plan as written.
      - high
      - The spo bench finds the crossing in two passes and measures the charge slope between
        skews 10 ps either side of it.
-     - Own row ``spo_slope`` (``spo.slope_err_pct``, at most 15 %), both ranges, every corner.
+     - Own row ``spo_slope`` (``spo.slope_err_pct``, at most 15 %), both ranges, every corner:
+       6.9 to 15.3 % (schematic, signoff run); the three points over 15 % are listed in
+       ``signoff/pending``.

@@ -37,7 +37,36 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/mimic_pump.toml` of this tree: the
+schematic netlists (leaf cells from xschem, PFD from Yosys), at the four corners tt (1.2 V, 27 C),
+ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), both ranges. Nothing is
+drawn or extracted yet, and no figure comes from a model. The worst value over corners and ranges
+is given with where it occurred.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_tt: gain error of charge per unit skew | at most 15 % | 4.17 % | tt, 25 uA | met |
+| function: the same at every corner | at most 15 % | 6.13 % | ss_cold, 100 uA | met |
+| mismatch over 0.30 to 0.50 V | at most 3 % | 0.171 % | ss_hot, 100 uA | met |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.491 % | tt | met |
+| static phase offset at 0.40 V | within +-12 ps | +15.81 ps | ff_hot, 25 uA | missed (other points -8.6 to +3.5 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.95 mV | ff_hot | met |
+| phase margin, replica loop | at least 55 deg | 78.2 deg | ff_hot | met (crossover 1.15 to 1.88 MHz) |
+| phase margin, buffer | at least 55 deg | 75.3 deg | ss_cold | met |
+| start-up settling | at most 5 us | 3.10 us | ss_cold, 25 uA | met |
+| supply power, 100 uA, 160 MHz | at most 1.4 mW | 0.735 mW | tt | met |
+| model against transistors on offset | within +-2 ps | not built | | open |
+| PFD bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | open |
+| stretch: mismatch at the worst corner | at most 1 % | 0.171 % | ss_hot, 100 uA | met |
+| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 14.3 pA/rtHz | ff_hot, 100 uA | met |
+| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.27 us | ss_cold, 25 uA | met |
+| own: charge slope 10 ps either side of the crossing | at most 15 % | 15.3 % | ss_hot, 100 uA | missed (three points over 15 %) |
+| own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +48.1 ps | tt, 25 uA | missed |
+
+The whole sign-off took 8.4 minutes of wall time on 8 cores (59 CPU-minutes); CI adds about a
+minute for the Python packages, the netlists and the tests. It ends SIGNOFF OPEN: every failing row stands in `signoff/pending` with its figure and reason. The design
+failures met so far, with cause and fix, are in `docs/failures.md`; the review findings and the run
+that shows each are in `docs/review.md` and `doc/design_review.rst`.
 
 ## Departures from the plan
 
@@ -49,6 +78,12 @@ RESULTS_TABLE
   outputs see one load and the up switch keeps its headroom at ss_cold (R9 allows either type).
 - C_X is 6 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
   charge slope near zero skew was 17 to 25 % low (docs/failures.md).
+- The buffer's unity-gain frequency is 43 to 70 MHz, not 80 MHz: X is held by C_X and by the 4 pF of
+  the spike filter below, so the buffer only has to restore X between pulses.
+- mp_sw puts the UP and DN switches on an inner node with 74 ohm to OUT and 4 pF to X. The node
+  holds the gate-edge charge of each switching instant, and OUT gets its average; the ripple fell
+  from 9.6 mV to 2.3 mV at tt. The 4 pF returns to X, which follows VCTRL, so the loop filter is
+  unchanged at loop frequencies.
 - The PFD detects both-set on Q_N with two NOR gates of equal load, and ends the pulses through a
   gated path rather than through the flip-flops' own reset, which alone gave a 690 ps overlap.
 - Idle main units in the 25 uA range keep their current in a small dump switch, so the loads on

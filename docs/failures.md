@@ -51,8 +51,8 @@ The first whole-macro function run at tt read gain errors of -16.3 % (25 uA) and
 ## mp_sw: unequal PFD loads and 1 fC of switch charge per cycle
 The first cut had 24u up switches and 6u down switches. The PFD's UP and DN paths then differed by 21 to 37 ps, and at zero skew the pump left +1.07 fC per cycle in the control node (tt, 25 uA range, held at 0.40 V), an offset of about -43 ps. The charge does not come from the steering current. Replayed gate waveforms on switch pairs with no current give the same figure. The two pairs are both NMOS with gates in phase, so whatever a pair leaves in OUT, the other pair adds to it instead of cancelling it. The size is set by how the complementary gates cross (near the switch threshold) and it grows with switch width and gate load: +0.59, +0.77 and +1.07 fC at equal widths of 16u, 20u and 24u (tt), and +0.91 to +2.14 fC at ff, 85 C. All four switches are now 16u, which still holds the up current within 1 % to 0.53 V at ss, 0 C, 100 uA. A 1u dummy on each source node, gated by UPB or DNB, takes the rest back, and 1u dummies from UP and DN to VSS keep the four gate loads equal. Held at 0.40 V, the net charge at zero skew is now +0.006 fC at tt and -0.14 to +0.24 fC at the other corners (25 uA range). The spo bench gives -7.1 to +5.4 ps (25 uA) and -2.0 to +0.5 ps (100 uA) over the four corners.
 
-## Whole macro: function gain 18.6 to 20.4 % low at ff_hot, VCTRL = 0.30 V (open)
-Function bench at ff_hot (schematic, 16 um switches, C_X 6 pF): -18.6 % (25 uA) and -20.4 % (100 uA) at 0.30 V, -9.5 % and -10.3 % at 0.40 V, against 15 %. With VCTRL held at 0.30 V by a source the same pump reads -2 % at +-1 ns (scratch run, ff_hot, 25 uA), and with the filter free a sense source in series with the core's OUT gives the same charge as the filter current (15.7 fC for 24.4 fC expected at +1 ns), so the charge is lost in the pump, not in the measurement. The steady current during a pulse is the same in both runs; the loss is in the switching transients at the end of the pulse. During a 1 ns pulse VCTRL moves about 20 mV through the 2 pF shunt of the filter while X, held by the buffer and C_X, moves about 5 mV the other way, so at the next switching instant OUT and X differ by about 25 mV. Each pair then shares its source node (about 75 fF) between OUT and X and, while both gates of a make-before-break pair are high, conducts from OUT to X. Not fixed in this cut; the next attempts are a shorter both-on time in each pair, smaller source nodes, or a faster X.
+## Whole macro: function gain 18.6 to 20.4 % low at ff_hot, VCTRL = 0.30 V
+Function bench at ff_hot (schematic, 16 um switches, C_X 6 pF): -18.6 % (25 uA) and -20.4 % (100 uA) at 0.30 V, -9.5 % and -10.3 % at 0.40 V, against 15 %. With VCTRL held at 0.30 V by a source the same pump reads -2 % at +-1 ns (scratch run, ff_hot, 25 uA), and with the filter free a sense source in series with the core's OUT gives the same charge as the filter current (15.7 fC for 24.4 fC expected at +1 ns), so the charge is lost in the pump, not in the measurement. The steady current during a pulse is the same in both runs; the loss is in the switching transients at the end of the pulse. During a 1 ns pulse VCTRL moves about 20 mV through the 2 pF shunt of the filter while X, held by the buffer and C_X, moves about 5 mV the other way, so at the next switching instant OUT and X differ by about 25 mV. Each pair then shares its source node (about 75 fF) between OUT and X and, while both gates of a make-before-break pair are high, conducts from OUT to X. The spike filter of mp_sw (the switches on an inner node with 74 ohm to OUT and 4 pF to X, see the ripple entry below) fixed it: the signoff run on the schematic reads 4.7 % (25 uA) and 4.9 % (100 uA) at ff_hot, and at most 6.1 % at any corner.
 
 ## mp_sw: 9.6 mV of ripple from switch feedthrough
 The ripple bench read 9.55 mV at tt (100 uA range, 0.40 V, zero-charge skew). Each switching instant gave a doublet of spikes of up to +8 mV, about 100 ps each. The PFD drives each pair make-before-break, so UP and DN rise about 70 ps before UPB and DNB fall, and UPB and DNB rise about 70 ps before UP and DN fall. The UP and DN switches couple their rising edge into OUT (overlap and channel charge, about 13 fC for the two), and nothing falls at that instant to cancel it. Between the two edges of a transition OUT is held only by the filter's 2 pF shunt, where 1 fC is about 0.5 mV.
@@ -66,3 +66,11 @@ The cell now has the switches on SN, 74 ohm rppd (8u x 2u) from SN to OUT and 4 
 
 ## mp_pfd: steering pairs crossed at 70 to 76 % of VDD (fix held back)
 Each cross-coupled NAND pair sensed its partner before the buf_2 drivers, so the falling gate started down (95 % of VDD) while the rising one was at 70 to 76 % of VDD, with falls of 63 to 100 ps (scratch PFD bench with mp_sw as load, zero skew, four corners). The buf_2 stage was slow against the NAND delay on the 16u switch gates. Tapered inv_2 + inv_8 drivers, with a nor2_2 on the pulse-path both-set gate to keep the overlap at 216 to 395 ps, raise the crossing to 97.8 to 99.3 % with falls of 34 to 54 ps and REF-to-UP against FB-to-DN within 0.4 ps (same bench). In the macro they also move the zero-skew charge: spo offset +95 ps (25 uA) and +23 ps (100 uA) at tt, against -3.9 and -1.5 ps with the old drivers and the same mp_sw, because the switch cell's charge trim was set with the old edges. The spread over 6 mismatch samples stayed 23 ps sigma (25 uA). The drivers are not in rtl/mp_pfd.sv until mp_sw is trimmed against them.
+
+## Static phase offset and its slope: the attempts so far
+The spo and spo_slope rows (schematic, every corner, both ranges) were attempted three times, and a fourth change was held back:
+1. First cut (24 um up and 6 um down switches, C_X 1.5 pF): spo -78.5 ps (25 uA) and -17.2 ps (100 uA) at tt, slope error 7.5 and 10.9 % (spo bench, tt).
+2. Equal 16 um switches with 1 um charge trims, C_X 6 pF: spo within -7.1 to +5.4 ps at every corner and range, slope error 8.1 to 15.0 %, but 25.2 % at ff_hot in the 25 uA range, and ripple 9.55 mV at tt (spo and ripple benches, each corner).
+3. The spike filter in mp_sw: ripple 2.0 to 2.9 mV and function at most 6.1 % at every corner, spo within -8.6 to +3.5 ps except +15.8 ps at ff_hot in the 25 uA range, slope error 6.9 to 15.3 % with three points over 15 % (signoff run).
+4. Faster PFD drivers with a clean make-before-break (held back): spo +95 ps (25 uA) and +23 ps (100 uA) at tt with the switch cell of attempt 3.
+The charge at zero skew that does not scale with the range current spreads from +0.24 fC (ss_cold) to -0.39 fC (ff_hot), which is about +-12 ps at 25 uA; no single trim centres both corners. The rows stay in signoff/pending with these figures.
