@@ -63,8 +63,9 @@ is given with where it occurred.
 | own: charge slope 10 ps either side of the crossing | at most 15 % | 15.3 % | ss_hot, 100 uA | missed (three points over 15 %) |
 | own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +48.1 ps | tt, 25 uA | missed |
 
-The whole sign-off took 8.4 minutes of wall time on 8 cores (59 CPU-minutes); CI adds about a
-minute for the Python packages, the netlists and the tests. It ends SIGNOFF OPEN: every failing row stands in `signoff/pending` with its figure and reason. The design
+The whole sign-off took 8.4 minutes of wall time on 8 cores (59 CPU-minutes), and the whole of
+`.ci/run` on a fresh clone with an empty HOME took 8.0 minutes on the same machine. It ends SIGNOFF
+OPEN: every failing row stands in `signoff/pending` with its figure and reason. The design
 failures met so far, with cause and fix, are in `docs/failures.md`; the review findings and the run
 that shows each are in `docs/review.md` and `doc/design_review.rst`.
 
