@@ -14,6 +14,8 @@ CYCLES = 3
 STARTUP_TOLERANCE = 5e-3
 VGP_SPAN = 0.2
 ACQUIRE_LEVEL = 0.30
+# RESET_B release in benches/startup.sp (trst)
+STARTUP_RELEASE = 1.5e-6
 
 
 def _path(name):
@@ -49,7 +51,7 @@ def mismatch():
 
 def startup():
     """Settling of REP and X to VCTRL after RESET_B, with VGP in its range."""
-    release = float(os.environ.get("STARTUP_RELEASE", "1.5e-6"))
+    release = STARTUP_RELEASE
     worst = 0.0
     for point in ("0.30", "0.50"):
         plot = raw.plot(_path(f"startup_{point}.raw"))
