@@ -92,24 +92,26 @@ def noise():
     figure("in_1mhz_pa", value * 1e12)
 
 
-def pm_replica():
-    """Phase margin and crossover of the replica loop."""
-    plot = raw.plot(_path("pm_replica.raw"))
+def _loop(bench, crossover_name):
+    """Phase margin and crossover of a loop gain written by an AC deck."""
+    plot = raw.plot(_path(f"{bench}.raw"))
     margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
     figure("pm_deg", margin)
-    figure("fc_mhz", crossover * 1e-6)
+    figure(crossover_name, crossover * 1e-6)
+
+
+def pm_replica():
+    """Replica loop: margin and crossover."""
+    _loop("pm_replica", "fc_mhz")
 
 
 def pm_buffer():
-    """Phase margin and unity-gain frequency of the buffer loop."""
-    plot = raw.plot(_path("pm_buffer.raw"))
-    margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
-    figure("pm_deg", margin)
-    figure("gbw_mhz", crossover * 1e-6)
+    """Buffer loop: margin and unity-gain frequency."""
+    _loop("pm_buffer", "gbw_mhz")
 
 
-BENCHES = {"function": function, "pm_replica": pm_replica, "pm_buffer": pm_buffer, "mismatch": mismatch, "startup": startup,
-           "acquire": acquire, "noise": noise}
+BENCHES = {"function": function, "mismatch": mismatch, "pm_replica": pm_replica,
+           "pm_buffer": pm_buffer, "startup": startup, "acquire": acquire, "noise": noise}
 
 
 def main(argv):
