@@ -21,9 +21,13 @@ def env(name, default=None):
 
 
 def range_100u():
-    value = env("SIGNOFF_RANGE_100U")
-    if value not in ("0", "1"):
-        raise BenchError(f"SIGNOFF_RANGE_100U is '{value}', not 0 or 1")
+    text = env("SIGNOFF_RANGE_100U")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RANGE_100U is '{text}', not a number") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_RANGE_100U is '{text}', not 0 or 1")
     return int(value)
 
 
