@@ -21,8 +21,10 @@ rfb fb_src fb 50
 
 xdut vdd 0 ibias ref fb reset_b range vctrl mimic_pump
 
-* phase flip-flops start clear when the operating point is taken with RESET_B high
-.ic v(xdut.xpfd.q_up)=0 v(xdut.xpfd.q_dn)=0
+* Start both phase flip-flops clear when the operating point is taken with RESET_B high.
+* Set the slave latch node (net5, which Q follows) rather than Q, since Q does not decide
+* the latch and a mismatch draw can otherwise leave one flip-flop set.
+.ic v(xdut.xpfd.xflop_up.net5)=0 v(xdut.xpfd.xflop_dn.net5)=0
 
-* VCO fine-tune input
-cvco vctrl 0 100f
+* VCO fine-tune input and its wire to the macro
+cvco vctrl 0 130f

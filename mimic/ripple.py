@@ -2,7 +2,7 @@
 
 from . import measure, raw, sim
 from .bench import BenchError, FIRST_EDGE, PERIOD, fail, figure, progress, run_dir
-from .skew import HOLD, frame, zero_skew
+from .skew import frame, zero_skew
 
 CYCLES = 6
 
@@ -12,7 +12,7 @@ def main():
         crossing, _, _ = zero_skew()
         progress(f"zero-charge skew {crossing * 1e12:+.2f} ps")
         stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
-        body = frame(f".ic v(vctrl)={HOLD} v(xdut.xlpf.nz)={HOLD}\n.save v(vctrl)\n.control\n"
+        body = frame(f".save v(vctrl)\n.control\n"
                      f"alterparam skew={crossing:.6e}\nreset\ntran 5p {stop:.4e} 0 5p\n"
                      f"write ripple.raw v(vctrl)\n.endc")
         sim.run("ripple", sim.deck("mimic-pump ripple at the zero-charge skew", body))

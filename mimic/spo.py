@@ -18,14 +18,17 @@ def main():
         vdd = float(np.max(plot["v(xdut.dn)"]))
         edge = measure.first_crossing(t, plot["v(xdut.dn)"], vdd / 2, after=start)
         x_error = np.interp(edge, t, plot["v(xdut.x)"] - plot["v(vctrl)"])
+        idle = FIRST_EDGE + (int((t[-1] - FIRST_EDGE) / PERIOD) - 0.1) * PERIOD
+        x_idle = np.interp(idle, t, plot["v(xdut.x)"] - plot["v(vctrl)"])
         source = plot["v(xdut.xcore.iup)"][t >= start]
     except (raw.RawError, measure.MeasureError, BenchError) as error:
         fail(str(error))
-    progress(f"V(X) - V(VCTRL) at the DN edge {x_error * 1e3:+.3f} mV; "
+    progress(f"V(X) - V(VCTRL) at the DN edge {x_error * 1e3:+.3f} mV, between pulses {x_idle * 1e3:+.3f} mV; "
              f"up switch source node {source.min():.3f} to {source.max():.3f} V")
     figure("offset_ps", crossing * 1e12)
     figure("slope_err_pct", abs(slope))
     figure("x_dn_mv", x_error * 1e3)
+    figure("x_idle_mv", x_idle * 1e3)
     figure("up_source_v", float(source.min()))
 
 
