@@ -66,19 +66,19 @@ is given with where it occurred.
 The whole sign-off took 8.4 minutes of wall time on 8 cores (59 CPU-minutes), and the whole of
 `.ci/run` on a fresh clone with an empty HOME took 8.0 minutes on the same machine. It ends SIGNOFF
 OPEN: every failing row stands in `signoff/pending` with its figure and reason. The design
-failures met so far, with cause and fix, are in `docs/failures.md`; the review findings and the run
-that shows each are in `docs/review.md` and `doc/design_review.rst`.
+failures met so far, with cause and fix, are in `doc/failures.md`, and every review finding is
+listed with the run that covers it in `doc/design_review.rst`.
 
 ## Departures from the plan
 
 - mp_ramp and mp_core have a RESET_B port. While RESET_B is low, mp_ramp shorts its inputs and its
   first-stage outputs and diode-connects its output PMOS, so VGP settles within 40 to 85 mV of VBP
   and the amplifier leaves reset at its balance point. A plain switch from VGP to VBP loaded VBP with
-  the 20 pF Miller capacitor and slowed the bias after the supply ramp (docs/failures.md).
+  the 20 pF Miller capacitor and slowed the bias after the supply ramp (doc/failures.md).
 - Every steering switch is an NMOS pass device, 16 um, with 1 um dummies, so that the PFD's four
   outputs see one load and the up switch keeps its headroom at ss_cold (R9 allows either type).
 - C_X is 6 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
-  charge slope near zero skew was 17 to 25 % low (docs/failures.md).
+  charge slope near zero skew was 17 to 25 % low (doc/failures.md).
 - The buffer's unity-gain frequency is 43 to 70 MHz, not 80 MHz: X is held by C_X and by the 4 pF of
   the spike filter below, so the buffer only has to restore X between pulses.
 - mp_sw puts the UP and DN switches on an inner node with 74 ohm to OUT and 4 pF to X. The node
@@ -97,9 +97,14 @@ corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means tha
 failed stands in `signoff/pending`.
 
 Run the main job, which builds the netlists and runs every bench once on the whole macro at
-typical, printing the table of results:
+typical, without mismatch samples, printing the table of results:
 
     make table
+
+The benches run side by side, one signoff sim each in its own folder under build/table, and a line
+is printed as each one ends. By default they use every core, and you can limit them with, for
+example, `make table JOBS=3`. A missed row is printed and does not stop the job, while a bench that
+cannot run fails it.
 
 Run the tests of the measurement code:
 
@@ -110,8 +115,19 @@ sign-off (all four corners, both ranges, the Monte Carlo rows). CI (`.ci/run`) i
 packages, builds everything from source, runs the tests and then `signoff run` on
 `signoff/mimic_pump.toml`.
 
+Two records run outside CI and write their result under build/records:
+
+| target | run | result |
+|---|---|---|
+| `make lock-record` | the macro in a locked loop at tt in the 25 uA range, with a linear VCO outside the IP that drives FB through 50 ohm | settled skew t(FB) - t(REF), averaged over the last cycles |
+| `make drift-record` | the macro at ss_cold, both ranges, with its filter started at 0.40 V and the clocks at zero skew, for many replica-loop time constants | drift of VCTRL and VGP per microsecond over the second half |
+
+Each builds its own deck from the kit's models for the corner and the same netlists as the
+benches (build/records/NAME/header.spice and cells.spice), and prints the VCO gain, the number
+of cycles and the time step with its result.
+
 Tools used as installed on the machine: ngspice 45, xschem, Yosys with read_slang, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (from PyPI).
+kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (from PyPI).
 
 ## Files
 
@@ -121,7 +137,7 @@ kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (from P
 | spice/ | hand-written SPICE of mp_core and mimic_pump |
 | rtl/ | the PFD netlist |
 | benches/ | ngspice decks; benches/frame.inc is the common bench frame |
-| mimic/ | measurement code (raw files, extractors) and the command benches spo and ripple |
-| tests/ | pytest cases of the extractors; tests/cases holds the synthetic raw files and their generator |
+| mimic/ | measurement code (raw files, extractors), the command benches spo and ripple, and the lock and drift records |
+| tests/ | pytest cases of the extractors and the record helpers; tests/cases holds the synthetic raw files and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | design failures and the review table |
+| doc/ | the one documentation folder: design failures and the design review table |
