@@ -10,7 +10,7 @@ BENCHES := function mismatch spo ripple pm_replica pm_buffer startup power acqui
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/spice/mp_pfd.spice
 
-.PHONY: all netlist sim table test signoff clean
+.PHONY: all netlist sim table test signoff clean gds
 
 all: netlist
 
@@ -27,28 +27,68 @@ build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/pfd_spice.py rtl/mp_pfd.sv $@
 
+# drawn core and its LVS schematic
+PYTHON_EXE ?= python3
+
+gds: build/gds/mp_core.gds build/lvs/mp_core.spice
+
+build/gds/mp_core.gds: layout/mp_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mp_core.py
+
+build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
+
 # one bench at one corner while designing: make sim BENCH=spo CORNER=tt
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# whole macro at typical: every bench once, one table
+# whole macro at typical without mismatch samples: every bench once, side by side, one table
+JOBS ?= $(shell nproc)
+TABLE_ORDER := acquire spo ripple $(filter-out acquire spo ripple,$(BENCHES))
+
 table: netlist
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  echo "running $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) > build/table_$$bench.log 2>&1; \
-	  test -f build/signoff/mimic_pump.sim.$$bench/spec/table.md || { tail -20 build/table_$$bench.log; exit 1; }; \
-	done
-	@head -2 build/signoff/mimic_pump.sim.function/spec/table.md > build/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/mimic_pump.sim.$$bench/spec/table.md >> build/table.md; done
-	@cat build/table.md
-	@echo "a missed row is printed, not fatal: the sign-off judges every corner"
+	@rm -rf build/table && mkdir -p build/table && date +%s > build/table/start
+	@echo "running $(words $(TABLE_ORDER)) benches at $(CORNER), $(JOBS) at a time"
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(TABLE_ORDER:%=build/table/%.md); status=$$?; \
+	  first=$$(ls build/table/*.md 2>/dev/null | head -1); \
+	  if test -n "$$first"; then head -2 $$first > build/table.md; fi; \
+	  for bench in $(BENCHES); do \
+	    if test -f build/table/$$bench.md; then tail -n +3 build/table/$$bench.md >> build/table.md; fi; \
+	  done; \
+	  cat build/table.md; \
+	  echo "whole table in $$(( $$(date +%s) - $$(cat build/table/start) )) s"; \
+	  echo "a missed row is printed, not fatal: the sign-off judges every corner"; \
+	  exit $$status
+
+# one bench of the table in its own folder, since two runs may not share one
+build/table/%.md:
+	@signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 -j 1 --out build/table/$* > build/table/$*.log 2>&1; \
+	  elapsed=$$(( $$(date +%s) - $$(cat build/table/start) )); \
+	  if test -f build/table/$*/spec/table.md; then \
+	    cp build/table/$*/spec/table.md $@; \
+	    verdict=done; grep -q '^row .*not measured' build/table/$*.log && verdict=FAILED; \
+	    echo "$* $$verdict at $$elapsed s"; grep '^row ' build/table/$*.log | sed 's/^/  /'; \
+	    test $$verdict = done; \
+	  else \
+	    echo "$* FAILED at $$elapsed s (build/table/$*.log):"; tail -20 build/table/$*.log; exit 1; \
+	  fi
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# records outside CI, written under build/records
+.PHONY: lock-record drift-record
+
+lock-record: netlist
+	$(PYTHON) -m mimic.lock
+
+drift-record: netlist
+	$(PYTHON) -m mimic.drift
 
 clean:
 	rm -rf build

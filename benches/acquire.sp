@@ -6,9 +6,11 @@ mimic-pump acquisition from a discharged filter, REF leading FB by 2 ns
 .ic v(vctrl)=0 v(xdut.xlpf.nz)=0
 .save v(vctrl)
 
+* Cap the step at 200 ps, not finer: the clock edges set the step within each cycle,
+* and twice this cap moves reach_us by far less than 1 %.
 .control
 stop when v(vctrl) > 0.32
-tran 50p 4.5u
+tran 200p 4.5u 0 200p
 write acquire.raw v(vctrl)
 .endc
 .end

@@ -8,13 +8,13 @@ mimic-pump start-up: supply ramp with RESET_B low, then released
 vhold hold_src 0 {v0}
 rhold hold_src vctrl 10k
 
-.save v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp)
+.save v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
 .control
 foreach vw 0.30 0.50
   alterparam v0=$vw
   reset
   tran 1n 7.5u 0 2n
-  write startup_{$vw}.raw v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp)
+  write startup_{$vw}.raw v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
 end
 .endc
 .end

@@ -14,8 +14,6 @@ CYCLES = 3
 STARTUP_TOLERANCE = 5e-3
 VGP_SPAN = 0.2
 ACQUIRE_LEVEL = 0.30
-# RESET_B release in benches/startup.sp (trst)
-STARTUP_RELEASE = 1.5e-6
 
 
 def _path(name):
@@ -51,12 +49,19 @@ def mismatch():
 
 def startup():
     """Settling of REP and X to VCTRL after RESET_B, with VGP in its range."""
-    release = STARTUP_RELEASE
     worst = 0.0
     for point in ("0.30", "0.50"):
         plot = raw.plot(_path(f"startup_{point}.raw"))
         t = plot.scale
         vctrl = plot["v(vctrl)"]
+
+        # find the release on the RESET_B pin (trst is set in the deck only)
+        reset = plot["v(reset_b)"]
+        if not (reset[-1] > 0.5 and reset[0] < reset[-1] / 2):
+            raise BenchError(f"RESET_B runs from {reset[0]:.3f} to {reset[-1]:.3f} V: never released")
+        release = measure.first_crossing(t, reset, reset[-1] / 2)
+        progress(f"VCTRL {point} V: RESET_B released at {release * 1e6:.3f} us")
+
         good = ((np.abs(plot["v(xdut.rep)"] - vctrl) <= STARTUP_TOLERANCE)
                 & (np.abs(plot["v(xdut.x)"] - vctrl) <= STARTUP_TOLERANCE)
                 & (np.abs(plot["v(xdut.vgp)"] - plot["v(xdut.vbp)"]) <= VGP_SPAN))
