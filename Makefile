@@ -3,14 +3,14 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := mp_bias mp_isrc mp_sw mp_ramp mp_ubuf mp_lpf
+CELLS := mp_bias mp_isrc mp_slice mp_sw mp_ramp mp_ubuf mp_lpf
 CONFIG := signoff/mimic_pump.toml
 CORNER ?= tt
 BENCHES := function mismatch spo ripple pm_replica pm_buffer startup power acquire noise
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/spice/mp_pfd.spice
 
-.PHONY: all netlist sim table test signoff clean gds
+.PHONY: all netlist sim table test signoff clean gds layout-png
 
 all: netlist
 
@@ -36,9 +36,13 @@ build/gds/mp_core.gds: layout/mp_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/mp_core.py
 
-build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
+build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_slice.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
+
+# The committed picture doc/mp_core_layout.png is made by this target. Remake it after a layout change.
+layout-png: build/gds/mp_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/mp_core.gds doc/mp_core_layout.png
 
 # one bench at one corner while designing: make sim BENCH=spo CORNER=tt
 sim: netlist
@@ -82,13 +86,23 @@ signoff: netlist
 	signoff run $(CONFIG)
 
 # records outside CI, written under build/records
-.PHONY: lock-record drift-record
+.PHONY: lock-record drift-record crossings-record review-runs spo-split
 
 lock-record: netlist
 	$(PYTHON) -m mimic.lock
 
 drift-record: netlist
 	$(PYTHON) -m mimic.drift
+
+crossings-record: netlist
+	$(PYTHON) -m mimic.crossings
+
+# SEEDS: the mismatch samples of the largest positive and negative mismatch, as P,N
+review-runs: netlist
+	$(PYTHON) -m mimic.review_runs $(if $(SEEDS),--seeds $(SEEDS))
+
+spo-split: netlist
+	$(PYTHON) scripts/spo_split.py
 
 clean:
 	rm -rf build

@@ -280,45 +280,17 @@ C {lab_pin.sym} 980 -320 0 0 {name=l76 lab=RESET_B}
 C {lab_pin.sym} 1020 -290 0 1 {name=l77 lab=INP}
 C {lab_pin.sym} 1020 -320 0 1 {name=l78 lab=VDD}
 T {wire loads} 1160 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -320 0 0 {name=CP1
-model=cparasitic
-C=5f
-spiceprefix=X}
 C {lab_pin.sym} 1200 -350 0 0 {name=l79 lab=D1}
 C {lab_pin.sym} 1200 -290 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 -320 0 0 {name=CP2
-model=cparasitic
-C=5f
-spiceprefix=X}
 C {lab_pin.sym} 1300 -350 0 0 {name=l81 lab=D2}
 C {lab_pin.sym} 1300 -290 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 -320 0 0 {name=CP3
-model=cparasitic
-C=20f
-spiceprefix=X}
 C {lab_pin.sym} 1400 -350 0 0 {name=l83 lab=OUT}
 C {lab_pin.sym} 1400 -290 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=CP4
-model=cparasitic
-C=10f
-spiceprefix=X}
 C {lab_pin.sym} 1200 -230 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 1200 -170 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=CP5
-model=cparasitic
-C=3f
-spiceprefix=X}
 C {lab_pin.sym} 1300 -230 0 0 {name=l87 lab=S1}
 C {lab_pin.sym} 1300 -170 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=CP6
-model=cparasitic
-C=3f
-spiceprefix=X}
 C {lab_pin.sym} 1400 -230 0 0 {name=l89 lab=S2}
 C {lab_pin.sym} 1400 -170 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 -200 0 0 {name=CP7
-model=cparasitic
-C=3f
-spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 0 {name=l91 lab=G7}
 C {lab_pin.sym} 1500 -170 0 0 {name=l92 lab=VSS}

@@ -26,11 +26,11 @@ C {lab_pin.sym} 320 -550 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -520 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 320 -490 0 1 {name=l3 lab=S}
 C {lab_pin.sym} 320 -520 0 1 {name=l4 lab=VDD}
-T {input pair, body on source, 40 um2 each for offset} 160 -440 0 0 0.2 0.2 {}
+T {input pair, body on source, 80 um2 each for offset} 160 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -380 0 0 {name=M1
 l=0.5u
-w=80u
-ng=16
+w=160u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -41,8 +41,8 @@ C {lab_pin.sym} 220 -350 0 1 {name=l7 lab=D1}
 C {lab_pin.sym} 220 -380 0 1 {name=l8 lab=S}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -380 0 0 {name=M2
 l=0.5u
-w=80u
-ng=16
+w=160u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -51,11 +51,11 @@ C {lab_pin.sym} 420 -410 0 1 {name=l9 lab=S}
 C {lab_pin.sym} 380 -380 0 0 {name=l10 lab=INM}
 C {lab_pin.sym} 420 -350 0 1 {name=l11 lab=D2}
 C {lab_pin.sym} 420 -380 0 1 {name=l12 lab=S}
-T {mirror, diode on the INM side, 18 um2 for offset} 160 -280 0 0 0.2 0.2 {}
+T {mirror, diode on the INM side, 72 um2: X offset costs 5 ps per mV} 160 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -220 0 0 {name=M4
-l=1.5u
-w=12u
-ng=3
+l=3u
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -65,9 +65,9 @@ C {lab_pin.sym} 180 -220 0 0 {name=l14 lab=D2}
 C {lab_pin.sym} 220 -190 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -220 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -220 0 0 {name=M3
-l=1.5u
-w=12u
-ng=3
+l=3u
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -91,8 +91,8 @@ C {lab_pin.sym} 620 -490 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 620 -520 0 1 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -220 0 0 {name=M5
 l=0.5u
-w=60u
-ng=15
+w=80u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
