@@ -1,6 +1,5 @@
 * bench frame around mimic_pump
 .include spice/mimic_pump.spice
-.include spice/mp_core.spice
 .include build/spice/mp_pfd.spice
 
 * supply and reference current, ramped only by the start-up bench

@@ -1,6 +1,5 @@
 mimic-pump static up/down mismatch with the control node held
 .param rsel={range_100u}
-.include spice/mp_core.spice
 
 * supply, reference current and range pin
 vsupply vdd 0 {vdd}

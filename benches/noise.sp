@@ -1,6 +1,5 @@
 mimic-pump output current noise, both sources on (an estimate from .noise)
 .param rsel={range_100u}
-.include spice/mp_core.spice
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u

@@ -1,6 +1,5 @@
 mimic-pump unity-gain buffer loop gain and phase margin
 .param rsel={range_100u}
-.include spice/mp_core.spice
 
 * supply, reference current and range pin
 vsupply vdd 0 {vdd}

@@ -13,7 +13,6 @@ from .sim import ERRORS, OSDI
 
 CONFIG = "signoff/mimic_pump.toml"
 LIMITS = "signoff/mimic_pump.limits.toml"
-LEAF_CELLS = ("mp_bias", "mp_isrc", "mp_sw", "mp_ramp", "mp_ubuf", "mp_lpf")
 MACRO = ("build/spice/mp_pfd.spice", "spice/mp_core.spice", "spice/mimic_pump.spice")
 VCO_INPUT = "130f"
 MARK = "progress"
@@ -42,31 +41,47 @@ def corner(name):
     raise BenchError(f"no corner '{name}' in {LIMITS}")
 
 
-def header(point, range_100u):
-    """Kit models for a corner, in the form of signoff's run headers."""
+def header(point, range_100u, seed=None):
+    """Kit models for a corner, in the form of signoff's run headers; a seed turns mismatch on."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     process = point["process"]
+    drawn = "_mismatch" if seed else ""
     options = _toml(CONFIG).get("spice", {}).get("options", "")
     return "\n".join([
-        f"* {point['name']}, range_100u={range_100u}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{point.get('res', 'typ')}",
-        f".lib {models}/cornerCAP.lib cap_{point.get('cap', 'typ')}",
-        f".lib {models}/cornerHBT.lib hbt_{point.get('hbt', 'typ')}",
+        f"* {point['name']}, range_100u={range_100u}" + (f", sample {seed}" if seed else ""),
+        f".lib {models}/cornerMOSlv.lib mos_{process}{drawn}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{drawn}",
+        f".lib {models}/cornerRES.lib res_{point.get('res', 'typ')}{drawn}",
+        f".lib {models}/cornerCAP.lib cap_{point.get('cap', 'typ')}{drawn}",
+        f".lib {models}/cornerHBT.lib hbt_{point.get('hbt', 'typ')}{drawn}",
         f".lib {models}/cornerDIO.lib dio_{process}",
         f".include {models}/sg13g2_bondpad.lib",
-        f".option seed=1 {options}",
+        f".option seed={seed or 1} {options}",
         f".temp {point['temp']}",
         f".param vdd={point['vdd']}",
         f".param range_100u={range_100u}",
         ""])
 
 
+def schematics():
+    """Schematic netlist of each cell that the sign-off configuration lists."""
+    config = _toml(CONFIG)
+    library = config["library"]
+    own = {entry["name"]: entry for entry in config.get("cell", [])}
+    paths = {cell: own.get(cell, {}).get("schematic", library["schematic"]).format(cell=cell)
+             for cell in library["cells"]}
+    # the configuration's [vars] ($gds, $lvs), longest name first
+    for name, value in sorted(config.get("vars", {}).items(), key=lambda item: -len(item[0])):
+        paths = {cell: path.replace(f"${name}", value) for cell, path in paths.items()}
+    return paths
+
+
 def cells():
-    """The leaf cells from xschem, the PFD and the hand-written macro."""
-    paths = [f"build/xschem/{cell}.spice" for cell in LEAF_CELLS] + list(MACRO)
+    """The listed cells' schematics, the PFD and the hand-written levels above them."""
+    listed = schematics()
+    macro = [path for path in MACRO if os.path.basename(path)[:-len(".spice")] not in listed]
+    paths = list(listed.values()) + macro
     parts = []
     for path in paths:
         if not os.path.isfile(path):
@@ -76,7 +91,7 @@ def cells():
     return "\n".join(parts)
 
 
-def folder(name, point, range_100u):
+def folder(name, point, range_100u, seed=None):
     """An emptied run folder with header.spice, cells.spice and .spiceinit."""
     path = os.path.join("build", "records", name)
     shutil.rmtree(path, ignore_errors=True)
@@ -84,7 +99,7 @@ def folder(name, point, range_100u):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     init += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{osdi}" for osdi in OSDI]
-    files = {"header.spice": header(point, range_100u), "cells.spice": cells(),
+    files = {"header.spice": header(point, range_100u, seed), "cells.spice": cells(),
              ".spiceinit": "\n".join(init) + "\n"}
     for file_name, text in files.items():
         with open(os.path.join(path, file_name), "w") as handle:

@@ -14,8 +14,8 @@ SETTLED = 0.02e-15
 # and its wiring) and through the VCO input of the bench frame.
 CHARGE_PATHS = ("@r.xdut.xlpf.xc1.r1[i]", "@r.xdut.xlpf.xc2.r1[i]", "@c.xdut.xlpf.xc3.c1[i]",
                 "@cvco[i]")
-SAVES = " ".join(CHARGE_PATHS) + " v(vctrl) v(xdut.x) v(xdut.dn) v(xdut.xcore.iup)"
-PROBES = "ipump v(vctrl) v(xdut.x) v(xdut.dn) v(xdut.xcore.iup)"
+SAVES = " ".join(CHARGE_PATHS) + " v(vctrl) v(xdut.x) v(xdut.dn) v(xdut.xcore.iup1)"
+PROBES = "ipump v(vctrl) v(xdut.x) v(xdut.dn) v(xdut.xcore.iup1)"
 
 
 def frame(extra=""):
@@ -48,14 +48,14 @@ def cycle_charges(plot, cycles):
                      for k in range(cycles)])
 
 
-def charges(skews, tag):
+def charges(skews, tag, settled=True):
     """Net charge per cycle into VCTRL for each skew, and the plots.
 
     The replica loop lags a moving VCTRL, so the charge per cycle settles over several cycles
-    away from the zero-charge skew. The last two cycles must agree within SETTLED; a run that
-    does not is repeated once with more cycles.
+    away from the zero-charge skew. Where settled is asked for, the last two cycles must agree
+    within SETTLED, and a run that does not is repeated once with more cycles.
     """
-    for cycles in CYCLES:
+    for cycles in CYCLES if settled else CYCLES[:1]:
         name = f"{tag}_{cycles}c"
         sim.run(name, loaded_deck(skews, name, cycles))
         plots = [raw.plot(f"{run_dir()}/{name}_{index}.raw") for index in range(len(skews))]
@@ -65,7 +65,7 @@ def charges(skews, tag):
             listed = ", ".join(f"{value * 1e15:+.4f}" for value in values)
             progress(f"{tag}: skew {skew * 1e12:+.2f} ps, charge per cycle {listed} fC, "
                      f"last two differ by {drift * 1e15:.4f} fC")
-        if max(drifts) <= SETTLED:
+        if max(drifts) <= SETTLED or not settled:
             return np.array([values[-2:].mean() for values in per_cycle]), plots
         progress(f"{tag}: not in periodic steady state after {cycles} cycles")
     raise BenchError(f"{tag}: the last two of {CYCLES[-1]} cycles differ by {max(drifts) * 1e15:.4f} fC, "
@@ -76,7 +76,8 @@ def zero_skew():
     """Zero-charge skew in two passes; returns (skew, slope error %, plots of the second pass)."""
     current = range_current()
     first = [-SPAN, SPAN]
-    values, _ = charges(first, "skew_coarse")
+    # the first pass only places the second, so it need not be settled
+    values, _ = charges(first, "skew_coarse", settled=False)
     guess, _ = measure.zero_crossing(first, values)
     progress(f"first estimate {guess * 1e12:+.2f} ps")
     second = [guess - SPAN, guess + SPAN]

@@ -20,7 +20,7 @@ def main():
         x_error = np.interp(edge, t, plot["v(xdut.x)"] - plot["v(vctrl)"])
         idle = FIRST_EDGE + (int((t[-1] - FIRST_EDGE) / PERIOD) - 0.1) * PERIOD
         x_idle = np.interp(idle, t, plot["v(xdut.x)"] - plot["v(vctrl)"])
-        source = plot["v(xdut.xcore.iup)"][t >= start]
+        source = plot["v(xdut.xcore.iup1)"][t >= start]
     except (raw.RawError, measure.MeasureError, BenchError) as error:
         fail(str(error))
     progress(f"V(X) - V(VCTRL) at the DN edge {x_error * 1e3:+.3f} mV, between pulses {x_idle * 1e3:+.3f} mV; "

@@ -19,12 +19,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from mimic import raw  # noqa: E402
+from mimic import raw, record  # noqa: E402
 
-CELLS = ["mp_bias", "mp_isrc", "mp_sw", "mp_ramp", "mp_ubuf", "mp_lpf"]
-BLOCKS = ["all", "pfd", "mp_sw", "mp_isrc", "mp_ubuf", "mp_ramp", "mp_bias"]
+BLOCKS = ["all", "pfd", "mp_slice", "mp_sw", "mp_isrc", "mp_ubuf", "mp_ramp", "mp_bias"]
 DEVICE = re.compile(r"^\s*X\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+SUBCIRCUIT = re.compile(r"^\.subckt (\S+).*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 
 def header(seed, range_100u):
@@ -47,10 +47,12 @@ def quiet(text, keep):
 
 
 def cells(block):
+    """The configuration's schematics, each subcircuit quiet unless it is the block."""
     parts = []
-    for cell in CELLS:
-        text = (ROOT / "build/xschem" / f"{cell}.spice").read_text()
-        parts.append(quiet(text, block in ("all", cell)))
+    for path in record.schematics().values():
+        text = (ROOT / path).read_text()
+        for match in SUBCIRCUIT.finditer(text):
+            parts.append(quiet(match.group(0), block in ("all", match.group(1))))
     return "".join(parts)
 
 
@@ -87,7 +89,9 @@ def run(job):
                             capture_output=True, text=True)
     (folder / "spo.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"spo failed for {block} range {range_100u} seed {seed}: see {folder}/spo.log")
+        print(f"{block:8s} {'100u' if range_100u else '25u':4s} seed {seed}: spo failed, see {folder}/spo.log",
+              flush=True)
+        return None
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     iup, idn = static_currents(folder)
     line = (f"{block:8s} {'100u' if range_100u else '25u':4s} seed {seed}: offset {figures['offset_ps']:+7.2f} ps, "
@@ -112,6 +116,8 @@ def main():
     print(f"spo_split: {len(jobs)} runs on {options.jobs} cores in {out}", flush=True)
     with ThreadPoolExecutor(options.jobs) as pool:
         results = list(pool.map(run, jobs))
+    failed = results.count(None)
+    results = [result for result in results if result is not None]
 
     # spread and sigma of each block and range
     print("\n| block | range | offsets (ps), seeds 1 to N | spread (ps) | sigma (ps) | sigma of X - VCTRL (mV) |")
@@ -119,11 +125,18 @@ def main():
     for block in options.blocks.split(","):
         for range_100u in (0, 1):
             rows = [r for r in results if r[0] == block and r[1] == range_100u]
+            if len(rows) < 2:
+                print(f"| {block} | {'100 uA' if range_100u else '25 uA'} | fewer than two runs | | | |")
+                continue
             offsets = np.array([r[3] for r in rows])
             x_offsets = np.array([r[4] for r in rows])
             listed = ", ".join(f"{value:+.1f}" for value in offsets)
             print(f"| {block} | {'100 uA' if range_100u else '25 uA'} | {listed} | "
                   f"{offsets.max() - offsets.min():.1f} | {offsets.std(ddof=1):.1f} | {x_offsets.std(ddof=1):.2f} |")
+
+    if failed:
+        print(f"spo_split: {failed} of {len(jobs)} runs failed and are left out of the table", flush=True)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
