@@ -67,10 +67,50 @@ The cell now has the switches on SN, 74 ohm rppd (8u x 2u) from SN to OUT and 4 
 ## mp_pfd: steering pairs crossed at 70 to 76 % of VDD (fix held back)
 Each cross-coupled NAND pair sensed its partner before the buf_2 drivers, so the falling gate started down (95 % of VDD) while the rising one was at 70 to 76 % of VDD, with falls of 63 to 100 ps (scratch PFD bench with mp_sw as load, zero skew, four corners). The buf_2 stage was slow against the NAND delay on the 16u switch gates. Tapered inv_2 + inv_8 drivers, with a nor2_2 on the pulse-path both-set gate to keep the overlap at 216 to 395 ps, raise the crossing to 97.8 to 99.3 % with falls of 34 to 54 ps and REF-to-UP against FB-to-DN within 0.4 ps (same bench). In the macro they also move the zero-skew charge: spo offset +95 ps (25 uA) and +23 ps (100 uA) at tt, against -3.9 and -1.5 ps with the old drivers and the same mp_sw, because the switch cell's charge trim was set with the old edges. The spread over 6 mismatch samples stayed 23 ps sigma (25 uA). The drivers are not in rtl/mp_pfd.sv until mp_sw is trimmed against them.
 
-## Static phase offset and its slope: the attempts so far
-The spo and spo_slope rows (schematic, every corner, both ranges) were attempted three times, and a fourth change was held back:
+## Static phase offset: the first three attempts, before the loaded bench
+The spo and spo_slope rows (schematic, every corner, both ranges, VCTRL held by a source) were attempted three times, and a fourth change was held back:
 1. First cut (24 um up and 6 um down switches, C_X 1.5 pF): spo -78.5 ps (25 uA) and -17.2 ps (100 uA) at tt, slope error 7.5 and 10.9 % (spo bench, tt).
 2. Equal 16 um switches with 1 um charge trims, C_X 6 pF: spo within -7.1 to +5.4 ps at every corner and range, slope error 8.1 to 15.0 %, but 25.2 % at ff_hot in the 25 uA range, and ripple 9.55 mV at tt (spo and ripple benches, each corner).
 3. The spike filter in mp_sw: ripple 2.0 to 2.9 mV and function at most 6.1 % at every corner, spo within -8.6 to +3.5 ps except +15.8 ps at ff_hot in the 25 uA range, slope error 6.9 to 15.3 % with three points over 15 % (signoff run).
 4. Faster PFD drivers with a clean make-before-break (held back): spo +95 ps (25 uA) and +23 ps (100 uA) at tt with the switch cell of attempt 3.
-The charge at zero skew that does not scale with the range current spreads from +0.24 fC (ss_cold) to -0.39 fC (ff_hot), which is about +-12 ps at 25 uA; no single trim centres both corners. The rows stay in signoff/pending with these figures.
+
+## Benches: the offset read into a held control node
+With VCTRL held by a source, the source took +0.13 to +0.23 fC per cycle that the filter-loaded node does not. The spo bench (and spo_slope, spo_mismatch and ripple's search) now takes the net charge per cycle from the currents into mp_lpf's capacitors and the bench's 130 fF VCO input, with VCTRL free on those loads from 0.40 V. A cycle counts only when the last two agree within 0.02 fC; six cycles are taken first and ten where six do not settle. Two traps on the way: the flip-flops' .ic must set the slave latch (net5), or the first cycle of a run starts from a stale state; and the coarse pass need not be settled, only the fine one.
+
+The same design on the loaded bench (signoff run, schematic): spo +0.04, -5.8, -3.9 and +25.7 ps at tt, ss_cold, ss_hot and ff_hot in the 25 uA range, -0.35, -2.3, -1.6 and +5.6 ps in the 100 uA range; slope error 10.4 to 15.9 %; spo_mismatch -14.5 to +53.1 ps (25 uA) and -6.9 to +14.6 ps (100 uA). `make lock-record` (tt, 25 uA range, a linear VCO outside the IP) settled at -1.15 ps where spo read +0.04 ps.
+
+## Whole macro: the offset spread split by block
+`make spo-split` on that design (tt, seeds 1 to 6, mismatch in one block at a time with mm_ok=0 on the others, schematic; offsets in ps, sigma of X - VCTRL between pulses in mV):
+
+| block | range | offsets, seeds 1 to 6 | spread | sigma | X - VCTRL sigma |
+|---|---|---|---|---|---|
+| all | 25 uA | +34.4, -2.8, +53.1, -14.5, +22.0, -11.2 | 67.7 | 27.4 | 0.56 |
+| all | 100 uA | +7.1, -1.8, +14.6, -6.8, +4.9, -0.9 | 21.4 | 7.6 | 0.56 |
+| PFD cells | 25 uA | +42.5, +9.4, +58.6, -10.4, +18.1, -5.9 | 69.0 | 27.2 | 0.00 |
+| PFD cells | 100 uA | +10.1, +0.8, +16.7, -4.4, +3.8, +0.8 | 21.1 | 7.6 | 0.00 |
+| mp_ubuf | 25 uA | +0.9, +2.7, +17.7, -9.1, -6.9, +1.1 | 26.8 | 9.5 | 1.22 |
+| mp_ubuf | 100 uA | -0.1, +0.4, +4.4, -3.0, -2.3, -0.1 | 7.4 | 2.6 | 1.22 |
+| mp_isrc | 25 uA | -3.0, -0.4, -4.1, -0.9, -2.3, +4.0 | 8.0 | 2.8 | 0.00 |
+| mp_isrc | 100 uA | -0.9, -1.3, -1.6, -0.2, -1.5, +1.1 | 2.6 | 1.0 | 0.00 |
+| mp_sw | 25 uA | -0.1, -0.5, -1.7, +0.0, +0.1, -4.7 | 4.8 | 1.9 | 0.00 |
+| mp_sw | 100 uA | -0.4, -0.1, -0.5, -0.2, -0.0, -0.9 | 0.9 | 0.3 | 0.00 |
+| mp_ramp | 25 uA | +0.0 to +0.1 | 0.1 | 0.0 | 0.00 |
+| mp_ramp | 100 uA | -0.4 to -0.3 | 0.1 | 0.0 | 0.00 |
+| mp_bias | 25 uA | -0.0 to +0.1 | 0.1 | 0.0 | 0.00 |
+
+mp_bias in the 100 uA range: the six runs failed in the split script (not rerun). The PFD's share is charge, not timing: it scales about four to one between the ranges (about 1 fC at 25 uA). Replayed gate waveforms showed 0.17 fC per ps of UP-to-UPB timing with the PFD's slow, overlapping edges, so a pulse-width error of a few ps in the PFD became a charge through the shared steering pairs. The buffer's share (the second review's C_S times the X offset) is 9.5 ps sigma at 25 uA and 2.6 ps at 100 uA, about 8.5 ps per mV of X offset at 25 uA (seed 3: +17.7 ps at -2.08 mV).
+
+## Switch core in range slices: attempts 1 to 3 of this issue
+1. Four slices, each one unit source with its own pair, driven through local NAND/inverter and NOR/inverter drivers, with half-size dummies; only slice 1 steers in the 25 uA range (scratch runs, schematic): spo -3.5 to +12.2 ps (100 uA at ff_hot over), slope error 16.4 to 46.7 %, spo_mismatch -5.9 to +25.9 ps with 5 of 12 outside. Split sigma: PFD 4.6 / 5.4 ps, mp_ubuf 6.2 / 5.7 ps (25 / 100 uA; now about 5 ps per mV, time-like), mp_sw 3.7 / 1.6, mp_isrc 2.7 / 1.1. The PFD's share fell from 27 to 5 ps, since each slice now regenerates its own edges.
+2. The same with mp_ubuf's input pair doubled (160u / 0.5u) and its mirror 24u / 3u, and its output device 80u, which removed 0.6 mV of systematic X offset: X offset sigma 0.31 mV, pm_buffer at least 58.4 deg, spo -3.2 to +12.7 ps, slope error 15.2 to 46.7 %, spo_mismatch 0.3 to 22.8 ps (25 uA) and 4.9 to 26.2 ps (100 uA), 4 out. Upsizing the PFD's drivers (buf_4, and2_2) in a scratch copy moved the offset by +27 ps and did not narrow the spread; discarded.
+3. A local cross-coupled NAND pair per direction, driven from UP or DN alone, gives each slice its own make-before-break; 4 um switches, R1 148 ohm, the up unit's fixed share in 2 um fingers (signoff run, schematic): spo -6.9 to +1.3 ps, slope error 5.9 to 12.9 %, ripple 2.18 to 2.61 mV, mismatch 1.31 % (ss_cold, 100 uA, 0.50 V), spo_mismatch -14.1 to +14.8 ps (2 of 12 out), but startup 6 us at ss_cold: the one-finger 4 um replica switch left REP 17 mV high after the release, and VGP crept to its place at 0.02 V/us.
+
+Revisions of attempt 3, each measured before it was kept:
+- Switches of two 4 um fingers (8u, ng=2): startup 2.5 to 3.4 us, spo -9.1 to +2.7 ps and slope error 6.2 to 12.5 % at every corner (signoff run, schematic), but ripple 4.09 to 4.93 mV against 4 mV. Ripple rises with the switch and dummy width together: 6u switches with 4u dummies 4.03 / 4.35 mV (tt / ff_hot), 6u with 6u dummies 5.28 / 5.57 mV, 8u with 8u dummies 6.03 / 6.46 mV, 6u with 2u dummies 3.61 / 4.25 mV (ripple bench, schematic).
+- Kept: one 6 um finger per switch (replica copies the same), 4 um dummies and R1 of 8u x 6u rppd (222 ohm): ripple 3.10 mV at ff_hot, spo -5.8 / +1.5 ps and slope error 6.5 / 9.2 % at tt, startup 2.9 us and mismatch 0.084 % at ss_cold (scratch runs, schematic).
+
+## mp_core layout: gate tracks beside the source feed
+The first drawn core ran each slice's IUP (and IDN) feed on an M2 track between the GUP and GUB tracks, meant to take their opposite edges alike. Extracted, each gate put 1.9 fF on the source node, and the make-before-break edges are 70 ps apart, so the charge went to SN on one edge and to X on the other: spo at tt moved from -7.1 to -24.7 ps (25 uA) and from +0.6 to -14.7 ps (100 uA), and the six mismatch samples read -37.7 to -7.0 ps (25 uA). Grounding, in a copy of the extracted netlist, every coupling capacitor of the source nodes took the shift away (-2.2 fC per cycle at 100 uA); grounding those of SN and X, of the drive nets alone, or of UPB and DNB did not. UP also ran beside UPB (10.6 fF). The tracks are now UP, NU, GUP, GUB, AU, UPB, EN, IUP, SN, X: the source feed sits between the quiet EN and SN tracks (1.0 to 1.3 fF left from the devices themselves) and UPB is away from UP. With the 6 um switches the extracted spo at tt reads -0.66 ps (25 uA) and +3.5 ps (100 uA), and ripple 2.67 mV (tt) and 2.85 mV (ff_hot) (signoff sim, extracted core).
+
+## mp_core layout: slope error of the extracted core (open)
+Extracted, the charge per cycle grows faster with skew than the range current: slope error 24.2 % (25 uA) and 62.2 % (100 uA) at tt, against 6.5 and 9.2 % on the schematic. The pulse-width difference at the switch gates grows by 30.5 ps for 20 ps of skew (schematic 21.5 ps): the slices' falling edge runs through four gates in 285 to 295 ps once the wiring is on, and that delay shifts by -3 ps (up) and +6 ps (down) between skews of -24 and -4 ps, while the PFD's own outputs gain 1.16 (schematic 1.07) under the heavier bus. Grounding every coupling capacitor of the core brought the gain to 1.26 and the slope to 129 uA at 100 uA, so both the added load and the coupling take part. Faster local drivers (larger NAND, inverter and latch devices) are the next step; they widen the slice, which must still fit over the arrays. The row stays in signoff/pending with its figures.
