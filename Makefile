@@ -86,20 +86,36 @@ signoff: netlist
 	signoff run $(CONFIG)
 
 # records outside CI, written under build/records
-.PHONY: lock-record drift-record crossings-record review-runs spo-split
+# CORE=extracted runs them on the drawn core's extracted netlist (capacitance only)
+.PHONY: lock-record drift-record crossings-record review-runs spo-split core-netlist
+CORE ?= schematic
+CORE_NETLIST := build/signoff/mp_core/netlists/mp_core.spice
+ifeq ($(CORE),extracted)
+RECORD_ENV := CORE_NETLIST=$(CORE_NETLIST)
+RECORD_DEPS := netlist core-netlist
+else ifeq ($(CORE),schematic)
+RECORD_ENV :=
+RECORD_DEPS := netlist
+else
+$(error CORE must be schematic or extracted, not $(CORE))
+endif
 
-lock-record: netlist
-	$(PYTHON) -m mimic.lock
+core-netlist: gds
+	signoff run signoff/mp_core.toml --only lvs,pex -j 2
+	test -s $(CORE_NETLIST)
 
-drift-record: netlist
-	$(PYTHON) -m mimic.drift
+lock-record: $(RECORD_DEPS)
+	$(RECORD_ENV) $(PYTHON) -m mimic.lock
 
-crossings-record: netlist
-	$(PYTHON) -m mimic.crossings
+drift-record: $(RECORD_DEPS)
+	$(RECORD_ENV) $(PYTHON) -m mimic.drift
+
+crossings-record: $(RECORD_DEPS)
+	$(RECORD_ENV) $(PYTHON) -m mimic.crossings
 
 # SEEDS: the mismatch samples of the largest positive and negative mismatch, as P,N
-review-runs: netlist
-	$(PYTHON) -m mimic.review_runs $(if $(SEEDS),--seeds $(SEEDS))
+review-runs: $(RECORD_DEPS)
+	$(RECORD_ENV) $(PYTHON) -m mimic.review_runs $(if $(SEEDS),--seeds $(SEEDS))
 
 spo-split: netlist
 	$(PYTHON) scripts/spo_split.py

@@ -8,8 +8,9 @@ or the design as it stood at the time.
 
 The table gives each finding once, with the test or run that covers it, or "not yet" with the
 work that will bring it. Runs are ``signoff run signoff/mimic_pump.toml`` (all four corners,
-both ranges) unless a bench and corner are named, and every figure comes from the schematic
-netlists.
+both ranges) unless a bench and corner are named. Each figure says whether it comes from the
+extracted core (the drawn mp_core, capacitance only, with the other cells as schematics) or from
+the schematic netlists. The records (``make ... CORE=extracted``) are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -24,23 +25,26 @@ netlists.
      - A RANGE change moves the replica loop's crossover.
      - high
      - The replica keeps four units in both ranges.
-     - Bench pm_replica, both ranges, every corner, prints fc_mhz beside pm_deg: 1.15 to
-       1.88 MHz, 78.2 to 109.3 deg, the two ranges within 0.2 deg (schematic, signoff run).
+     - Bench pm_replica, both ranges, every corner, prints fc_mhz beside pm_deg: 0.81 to
+       1.12 MHz, 71.1 to 96.9 deg, the two ranges alike (extracted, ``signoff sim`` at each
+       corner).
    * - R2
      - Compensation sized from a fast amplifier needs nanofarads and slews at start-up.
      - high
      - A slow replica amplifier sized with its REP network (Cz at most 10 pF). VGP is
        precharged to VBP while RESET_B is low.
-     - Bench startup prints VGP's slew (progress line) and settles in 2.1 to 3.1 us at every
-       corner (schematic, signoff run). The long drift run of at least five loop time
-       constants: not yet (a make target of the model work).
+     - Bench startup prints VGP's slew (progress line) and settles in 2.55 to 3.49 us at every
+       corner (extracted, signoff run). ``make drift-record CORE=extracted``: ss_cold, 480
+       cycles (3.0 us, about 20 time constants of the 1.1 MHz replica loop), VGP drifts
+       +0.017 mV/us (25 uA) and +0.149 mV/us (100 uA) over the second half.
    * - R3
      - The up current dies near VCTRL = 0 V and the PLL stalls.
      - high
      - A fixed share of the up current on VBP and a trim share on VGP.
-     - Own row acquire (reach_us), both ranges, every corner: 0.26 to 1.27 us (schematic,
-       signoff run). The runs with mismatch seeds of both signs: not yet (corner and mismatch
-       closure).
+     - Own row acquire (reach_us), both ranges, every corner: at most 1.13 us (extracted,
+       signoff run). ``make review-runs SEEDS=6,25 CORE=extracted``: samples 6 and 25, the
+       largest positive (+1.06 %) and negative (-1.01 %) mismatch at 0.40 V of the 30 samples
+       of mismatch_sigma, reach 0.30 V in 1.033 and 1.028 us (25 uA) and 0.259 us both (100 uA), tt.
    * - R4
      - The PFD has no reset.
      - high
@@ -52,46 +56,63 @@ netlists.
      - Inner nodes of the drawn core are out of reach.
      - medium
      - mp_core has the ports VGPA, VGP and REP.
-     - pm_replica breaks the loop at VGPA/VGP and startup probes REP. On the extracted core:
-       not yet (layout work).
+     - VGPA, VGP, REP, OUT and X are labelled on metal in mp_core's top cell. pm_replica
+       breaks the loop at VGPA/VGP and startup probes REP on the extracted core (signoff run).
    * - R6
      - The function gain measured the capacitor corner and the offset.
      - high
      - Charge from the current into mp_lpf over whole cycles, and gain from opposite skews.
-     - Bench function, every corner: at most 6.1 % (schematic, signoff run). Pytest cases
+     - Bench function, every corner: at most 10.5 % (extracted, signoff run). Pytest cases
        with 0.9x and 1.1x capacitance and a known offset (tests/test_extractors.py).
    * - R7
      - The start-up figure could pass with a dead loop.
      - high
      - VCTRL is held at 0.30 and 0.50 V through the VCO input's impedance, REP and X are judged
        against it, and VGP must stay inside its range.
-     - Bench startup. The planted fault with mp_ramp's inputs swapped: not yet (fault work).
+     - Bench startup. The planted fault tests/faults/fault_circuit_startup.patch swaps
+       mp_ramp's inputs alike in the schematic and the layout script, so LVS still matches; the
+       startup row fails on the patched copy (signoff run, faults).
    * - R8
      - The static phase offset budget did not close, and X remembers.
      - high
      - A linear SPO budget that includes the X term. X is held by C_X of 6 pF and the 4 pF of
        the switch cell's spike filter, and mp_ubuf restores it between pulses.
-     - Bench spo prints x_dn_mv (V(X) - V(VCTRL) at the DN edge) at every corner: +2.4 to
-       +3.1 mV (schematic, signoff run). The run with C_X doubled: not yet.
+     - Bench spo prints x_dn_mv (V(X) - V(VCTRL) at the DN edge) at every corner: -0.13 to
+       +0.95 mV (extracted, signoff run). ``make review-runs CORE=extracted`` with C_X doubled
+       and halved at tt, ss_hot and ff_hot, both ranges: doubled -0.05 to +0.40 ps (25 uA) and
+       +4.51 to +4.94 ps (100 uA), halved -3.12 to -2.57 ps and -0.11 to +0.78 ps, against
+       -1.15 to -0.66 and +2.93 to +3.54 ps as drawn; x_dn_mv about halves and doubles with
+       it. Each mV of X offset moves the offset by about 4 ps either way, and every case
+       stays within 12 ps.
    * - R9
      - A PMOS up switch leaves the up source no headroom.
      - high
      - NMOS pass devices in the low window, each pair driven make-before-break.
      - Bench spo prints up_source_v (lowest voltage of the up pair's source node) at every
-       corner: 0.39 to 0.42 V (schematic, signoff run). The run with driver edges halved and
-       doubled: not yet.
+       corner: 0.382 to 0.389 V (extracted, review runs). ``make review-runs CORE=extracted``
+       with the PFD's four drivers as buf_4 and buf_1 (edges about halved and doubled), ss_cold,
+       25 uA: buf_4 +2.66 ps against +2.31 ps as drawn. With buf_1 the spo bench failed: the
+       charge per cycle did not rise between skews of -10 and +10 ps (slope -7.7 nA against
+       25 uA), a dead zone that the drawn PFD's buf_2 drivers do not show. Open, in
+       doc/failures.md; the run stopped there, so its record file was not written and the
+       figures are from its printed lines. The slices regenerate their own edges; the run that scales the
+       slices' gate devices needs the schematic core (``CORE=schematic``) and was not run on
+       this design.
    * - S1
      - An untrimmed offset of mp_ubuf puts X a few mV off VCTRL. Each cycle the down pair's
        source node moves between X and OUT and carries C_S times that offset into OUT:
        0.45 fC (18 ps at 25 uA) for 3 mV and 0.15 pF, against 12 ps. The spo bench ran
        without mismatch, so no row saw it.
      - high
-     - The buffer's input pair and mirror are large (offset sigma 1.09 mV over 24 fixed seeds
-       at tt, amplifier alone) and its systematic offset is at most 0.6 mV. Switches segmented
-       by range, so that C_S scales with the current, are not built yet.
+     - The buffer's input pair is 160 um / 0.5 um and its mirror 24 um / 3 um (X offset sigma
+       0.31 mV, scratch runs of the split), and the switch core is in range slices, so C_S scales
+       with the current. The buffer's share of the offset spread was 9.5 ps sigma (25 uA) and
+       2.6 ps (100 uA) before the slices and the larger buffer, and 6.2 / 5.7 ps in attempt 1 of
+       the slices (doc/failures.md); the split was not rerun on the final design.
      - Own row ``spo_mismatch``: spo with fixed-seed mismatch in every block (PFD cells, core,
-       buffer), 6 samples at tt, both ranges. Still open: -28.9 to +48.1 ps (schematic, signoff
-       run), listed in ``signoff/pending``.
+       buffer), 6 samples at tt, both ranges: -7.9 to +6.1 ps (25 uA) and -3.6 to +13.3 ps
+       (100 uA), sample 3 at 100 uA outside (extracted, signoff run), listed in
+       ``signoff/pending``.
    * - S2
      - The PFD that ngspice simulates comes from the source netlist, while the stock OpenROAD
        flow may buffer, resize or remove cells (part of the reset delay chain, a buffer in the
@@ -111,8 +132,9 @@ netlists.
      - The spo bench finds the crossing in two passes and measures the charge slope between
        skews 10 ps either side of it.
      - Own row ``spo_slope`` (``spo.slope_err_pct``, at most 15 %), both ranges, every corner:
-       6.9 to 15.3 % (schematic, signoff run). The three points over 15 % are listed in
-       ``signoff/pending``.
+       22.9 to 31.5 % (25 uA) and 62.2 to 70.8 % (100 uA) on the extracted core (signoff run),
+       6.5 and 9.2 % at tt on the schematic; listed in ``signoff/pending``. No dead zone: the
+       charge slope is steeper than the range current, not flatter (doc/failures.md).
    * - R10
      - The offset measured into a held control node is not the loop's offset. In a locked loop
        (linear VCO outside the IP, the macro's own filter) the macro settles at -0.5 ps at tt
@@ -123,8 +145,10 @@ netlists.
      - spo, spo_slope, spo_mismatch and ripple must take the net charge from the current into
        mp_lpf's capacitors, with VCTRL loaded by the filter and the VCO input and held by no
        source.
-     - spo at every corner from the loaded bench: not yet. The locked-loop record at tt in the
-       25 uA range (``make lock-record``), compared with the spo figure there: not yet.
+     - The loaded bench is in place: spo -1.15 to +4.90 ps at every corner and range
+       (extracted, signoff run). ``make lock-record CORE=extracted`` (tt, 25 uA, a linear VCO of
+       500 MHz/V outside the IP, 320 cycles) settles at t(FB) - t(REF) = -1.27 ps, where spo
+       reads -0.66 ps.
    * - R11
      - The offset is a small difference of large switching transients. Each switching event
        moves about 10 fC through OUT each way (humps of +80 uA for 60 ps, a tail of -35 uA for
@@ -132,12 +156,13 @@ netlists.
        percent of change across corners or seeds then moves the net charge by 0.3 to 1 fC,
        which is 12 to 40 ps at 25 uA.
      - high
-     - Switch charge scaled with the range current (switch slices by range) and smaller
-       transients, with PFD cells sized for about 2 ps sigma of pulse-width mismatch. Not built
-       yet.
-     - Own rows ``spo`` at every corner and ``spo_mismatch`` (6 seeds, both ranges) within
-       12 ps, both still listed in ``signoff/pending``. The spread split by block, with
-       mismatch in one block at a time: not yet.
+     - Four range slices, each with one unit's steering pairs and its own local
+       make-before-break from UP or DN, so the switch charge scales with the range current and
+       the PFD's pulse-width error no longer becomes shared switch charge. 6 um switches, 4 um
+       dummies, the spike filter's R1 at 222 ohm.
+     - Own row ``spo``: -1.15 to +4.90 ps at every corner and range (extracted, signoff run),
+       met. Own row ``spo_mismatch``: one sample of 12 outside (see S1). The split by block
+       (``make spo-split``) in doc/failures.md.
    * - R12
      - Narrow slice switches starve the up source at ss_cold. With VCTRL at 0.50 V the NMOS up
        switch has 0.64 V of gate drive and 0.5 V of body bias. A quarter-size switch of two
@@ -145,10 +170,11 @@ netlists.
        gave 0.73 V and -0.11 %, the present 16 um switch 0.52 V and -0.06 %, DC runs of the
        review).
      - high
-     - Fingers of 4 um or more, and the replica's always-on switch built from copies of the
-       slice device. The present mp_sw has no slices.
-     - The mismatch row at every corner (signoff run). Mismatch at ss_cold up to 0.50 V as the
-       first run of each slice attempt: not yet.
+     - One 6 um finger per switch, and the replica's always-on switches built from copies of
+       the slice device.
+     - The mismatch row at every corner: at most 0.45 % (extracted, signoff run). Mismatch at
+       ss_cold up to 0.50 V was the first run of each slice attempt (doc/failures.md: 1.31 %
+       with the 2 um fingers of attempt 3, 0.084 % with the kept 6 um switches, schematic).
    * - R13
      - The offset spread under mismatch is charge, and the 100 uA range has a term of its own.
        Fitting each seed's deviation in both ranges to p + c/I gives c = -0.33 to +1.24 fC and
@@ -160,13 +186,38 @@ netlists.
      - Split the spread by block in both ranges, with each seed's X offset and unit currents,
        and aim at about 0.1 fC of spread at 25 uA. The PFD is resized only where its share
        exceeds about 3 ps.
-     - The split table in ``doc/failures.md``: not yet. Own row ``spo_mismatch``, 6 seeds,
-       both ranges, still listed in ``signoff/pending``.
+     - ``make spo-split`` on the design before the slices: the table in ``doc/failures.md``
+       (PFD cells 27.2 ps sigma at 25 uA, all charge); its sigmas for slice attempts 1 and 2 are
+       there too. Not rerun on the final design. Own row ``spo_mismatch`` as in S1.
    * - R14
      - CI time is at its aim before the layout adds work. A fresh-clone run took 29.4 min of
        wall time on a shared machine, and the 25 uA acquire runs were about a third of all CPU
        time. The startup fault, the extraction and the core's configuration add more.
      - medium
-     - The acquire bench's time step is set from the accuracy it needs, and the extraction's
-       slowdown is to be measured on one point.
-     - The README's time of the final ``.ci/run``, alone on 8 cores: not yet.
+     - The acquire bench's time step is set from the accuracy it needs, the table and the
+       sign-off run their benches side by side, and CI runs every configuration in signoff/
+       once.
+     - The README gives the time of the last landed ``.ci/run`` on a fresh clone (2006 s,
+       8 cores, with the drawn core and both configurations).
+
+Records outside CI
+------------------
+
+Each record is a make target that writes its result under build/records and names the netlists
+that it ran on in its first line. The figures here are from one run of each on this design with
+``CORE=extracted`` (the drawn core's extracted netlist in place of its schematic).
+
+- ``make crossings-record CORE=extracted``: each block's shortest bench (mismatch, pm_replica,
+  pm_buffer, function, spo) at the crossings that the specification's ranges allow: ss at 1.26 V
+  and 0 C, ff at 1.14 V and 85 C, ff at 1.26 V and 0 C (passives at the transistors' end), and
+  ss_cold with res and cap at bcs, ff_hot with res and cap at wcs, both ranges, 50 runs. Every
+  run meets its row's limit. Worst: mismatch 0.45 % and function 12.9 % (ff_hot, passives wcs,
+  100 uA), pm_replica 70.9 deg and pm_buffer 63.6 deg, spo -1.85 to +5.28 ps.
+- ``make drift-record CORE=extracted`` and ``make lock-record CORE=extracted``: under R2 and
+  R10. With REF and FB at zero skew VCTRL drifts -0.75 mV/us (25 uA) and -5.8 mV/us (100 uA)
+  at ss_cold, because zero skew is not the zero-charge skew (spo +2.31 and +4.90 ps there).
+- ``make review-runs SEEDS=6,25 CORE=extracted``: under R3, R8 and R9. The run ended at the
+  failed buf_1 case before writing build/records/review_runs.md; the script now writes a failed
+  case as a FAILED row and exits non-zero after the others, which was not run again.
+- ``make spo-split``: under R13 (schematic only, since the extracted core is one flat
+  subcircuit); not rerun on this design.

@@ -76,14 +76,15 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
     jobs = [(point, range_100u, bench) for point in CROSSINGS for range_100u in (0, 1) for bench in BENCHES]
-    record.say(f"# crossings: {len(jobs)} runs on {args.jobs} cores, schematic netlists")
+    record.say(f"# crossings: {len(jobs)} runs on {args.jobs} cores, {record.netlists()}")
     try:
         with ThreadPoolExecutor(args.jobs) as pool:
             lines = list(pool.map(run, jobs))
     except BenchError as error:
         record.say(f"crossings failed: {error}")
         return 1
-    header = ["| crossing | range | block | figure | value | against the row's limit |", "|---|---|---|---|---|---|"]
+    header = [f"corner crossings, {record.netlists()}", "",
+              "| crossing | range | block | figure | value | against the row's limit |", "|---|---|---|---|---|---|"]
     os.makedirs("build/records", exist_ok=True)
     record.write_result("build/records/crossings.md", header + sorted(lines))
     return 0

@@ -119,7 +119,7 @@ def main(argv):
 
     record.write_result(os.path.join("build", "records", f"drift_{args.corner}.txt"), [
         f"drift record, {args.corner} (process {point['process']}, {point['vdd']} V, {point['temp']} C, "
-        f"res {point.get('res', 'typ')}, cap {point.get('cap', 'typ')}), schematic netlists, ngspice",
+        f"res {point.get('res', 'typ')}, cap {point.get('cap', 'typ')}), {record.netlists()}, ngspice",
         f"filter started at {START:.2f} V, REF and FB at zero skew, {args.cycles} cycles "
         f"({args.cycles * PERIOD * 1e6:.2f} us), time step at most {STEP * 1e12:.0f} ps",
     ] + lines)

@@ -129,7 +129,7 @@ def main(argv):
         fail(str(error))
 
     record.write_result(os.path.join(path, "result.txt"), [
-        f"lock record, {args.corner}, range_100u={args.range_100u} (schematic netlists, ngspice)",
+        f"lock record, {args.corner}, range_100u={args.range_100u} ({record.netlists()}, ngspice)",
         f"linear VCO outside the IP: {KVCO * 1e-6:.0f} MHz/V, {1e-6 / PERIOD:.0f} MHz at VCTRL = {CENTER:.2f} V",
         f"{args.cycles} cycles from a skew of {START_SKEW * 1e12:+.1f} ps, time step at most {STEP * 1e12:.0f} ps",
         f"within {LOCKED_PS:.0f} ps of the settled skew from cycle {locked} on",

@@ -15,6 +15,8 @@ CONFIG = "signoff/mimic_pump.toml"
 LIMITS = "signoff/mimic_pump.limits.toml"
 MACRO = ("build/spice/mp_pfd.spice", "spice/mp_core.spice", "spice/mimic_pump.spice")
 VCO_INPUT = "130f"
+# CORE_NETLIST: mp_core's extracted netlist in place of its schematic (make ... CORE=extracted)
+EXTRACTED = "build/signoff/mp_core/netlists/mp_core.spice"
 MARK = "progress"
 
 _print_lock = threading.Lock()
@@ -74,7 +76,18 @@ def schematics():
     # the configuration's [vars] ($gds, $lvs), longest name first
     for name, value in sorted(config.get("vars", {}).items(), key=lambda item: -len(item[0])):
         paths = {cell: path.replace(f"${name}", value) for cell, path in paths.items()}
+    core = os.environ.get("CORE_NETLIST")
+    if core:
+        if "mp_core" not in paths:
+            raise BenchError(f"CORE_NETLIST is set, but {CONFIG} lists no mp_core")
+        paths["mp_core"] = core
     return paths
+
+
+def netlists():
+    """What the records simulate, for their first line."""
+    core = os.environ.get("CORE_NETLIST")
+    return f"schematic netlists, mp_core from {core}" if core else "schematic netlists"
 
 
 def cells():

@@ -19,8 +19,14 @@ HOLD_SIDE = 63e-6
 def hold_capacitor(scale):
     """mp_ubuf's C_X scaled in area."""
     side = HOLD_SIDE * math.sqrt(scale)
-    return lambda text: _swap(text, f"XCX OUT VSS cap_cmim w={HOLD_SIDE:g} l={HOLD_SIDE:g}",
-                              f"XCX OUT VSS cap_cmim w={side:.4g} l={side:.4g}")
+
+    def change(text):
+        line = re.compile(r"^XCX OUT VSS cap_cmim w=(\S+) l=(\S+)", re.MULTILINE)
+        found = line.findall(text)
+        if len(found) != 1 or any(abs(float(value) - HOLD_SIDE) > 1e-9 for value in found[0]):
+            raise BenchError(f"mp_ubuf's C_X of {HOLD_SIDE * 1e6:g} um x {HOLD_SIDE * 1e6:g} um not in the netlist")
+        return line.sub(f"XCX OUT VSS cap_cmim w={side:.4g} l={side:.4g}", text)
+    return change
 
 
 def slice_gates(scale):
@@ -46,7 +52,7 @@ def _swap(text, old, new):
 
 
 def pfd_drivers(cell):
-    """The PFD's four output buffers replaced by another kit buffer."""
+    """The PFD's four output buffers replaced by another kit buffer, in the folder's cells.spice."""
     def change(path):
         with open("rtl/mp_pfd.sv") as handle:
             source = handle.read()
@@ -56,8 +62,20 @@ def pfd_drivers(cell):
         with open(os.path.join(path, "mp_pfd.sv"), "w") as handle:
             handle.write(changed)
         os.makedirs(os.path.join(path, "build/spice"), exist_ok=True)
+        changed_spice = os.path.join(path, "build/spice/mp_pfd.spice")
         subprocess.run([sys.executable, "scripts/pfd_spice.py", os.path.join(path, "mp_pfd.sv"),
-                        os.path.join(path, "build/spice/mp_pfd.spice")], check=True, capture_output=True)
+                        changed_spice], check=True, capture_output=True)
+        with open("build/spice/mp_pfd.spice") as handle:
+            stock = handle.read()
+        with open(changed_spice) as handle:
+            new = handle.read()
+        netlist = os.path.join(path, "cells.spice")
+        with open(netlist) as handle:
+            text = handle.read()
+        if text.count(stock) != 1 or new == stock:
+            raise BenchError(f"the PFD netlist in {netlist} was not replaced with {cell} drivers")
+        with open(netlist, "w") as handle:
+            handle.write(text.replace(stock, new))
     return change
 
 
@@ -104,7 +122,13 @@ def spo(job):
     result = subprocess.run([sys.executable, "-m", "mimic.spo"], env=environment(path, range_100u),
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"spo, {variant}, {corner_name}: {result.stderr.strip()}")
+        # a variant whose bench fails is a finding: it is written as a FAILED row, and the
+        # record exits non-zero once every run has ended
+        error = result.stderr.strip().splitlines()[-1] if result.stderr.strip() else "no message"
+        line = (f"| spo | {variant} | {corner_name} | {'100 uA' if range_100u else '25 uA'} | FAILED | "
+                f"{error} |")
+        record.say(line)
+        return line
     figures = dict(FIGURE.findall(result.stdout))
     line = (f"| spo | {variant} | {corner_name} | {'100 uA' if range_100u else '25 uA'} | "
             f"{float(figures['offset_ps']):+.2f} ps | X - VCTRL at the DN edge {float(figures['x_dn_mv']):+.3f} mV, "
@@ -135,7 +159,13 @@ def main(argv):
                         help="mismatch samples of the largest positive and negative mismatch, as P,N")
     args = parser.parse_args(argv)
     spo_jobs = []
+    skipped = []
     for variant in SPO_VARIANTS:
+        if variant.startswith("slice gate") and os.environ.get("CORE_NETLIST"):
+            # the extracted core is flat: it has no mp_slice subcircuit to resize
+            skipped.append(f"| spo | {variant} | ss_cold | 25 uA | not run | the extracted core has no "
+                           f"mp_slice subcircuit; run with CORE=schematic |")
+            continue
         for corner_name in SPO_POINTS.get(variant, ["ss_cold"]):
             ranges = (0, 1) if variant in SPO_POINTS else (0,)
             spo_jobs += [(variant, corner_name, range_100u) for range_100u in ranges]
@@ -145,7 +175,7 @@ def main(argv):
         acquire_jobs = [(seed, sign, range_100u) for seed, sign in ((positive, "largest positive"),
                                                                      (negative, "largest negative"))
                         for range_100u in (0, 1)]
-    record.say(f"# review runs: {len(spo_jobs)} spo and {len(acquire_jobs)} acquire runs, schematic netlists")
+    record.say(f"# review runs: {len(spo_jobs)} spo and {len(acquire_jobs)} acquire runs, {record.netlists()}")
     try:
         with ThreadPoolExecutor(args.jobs) as pool:
             acquired = pool.map(acquire, acquire_jobs)
@@ -154,8 +184,15 @@ def main(argv):
     except (BenchError, subprocess.CalledProcessError) as error:
         record.say(f"review runs failed: {error}")
         return 1
-    header = ["| bench | variant | corner | range | figure | also |", "|---|---|---|---|---|---|"]
-    record.write_result("build/records/review_runs.md", header + lines)
+    for line in skipped:
+        record.say(line)
+    header = [f"review runs, {record.netlists()}", "",
+              "| bench | variant | corner | range | figure | also |", "|---|---|---|---|---|---|"]
+    record.write_result("build/records/review_runs.md", header + lines + skipped)
+    failed = sum("| FAILED |" in line for line in lines)
+    if failed:
+        record.say(f"review runs: {failed} run(s) FAILED, listed above")
+        return 1
     return 0
 
 

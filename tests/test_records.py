@@ -47,3 +47,14 @@ def test_cycle_means_past_the_data_fail():
     t = np.linspace(0, 2 * PERIOD, 101)
     with pytest.raises(BenchError):
         record.cycle_means(t, np.ones_like(t), 0.0, PERIOD, 3)
+
+
+def test_core_netlist_replaces_the_core_schematic(monkeypatch):
+    monkeypatch.delenv("CORE_NETLIST", raising=False)
+    assert record.schematics()["mp_core"] == "build/lvs/mp_core.spice"
+    assert record.netlists() == "schematic netlists"
+    monkeypatch.setenv("CORE_NETLIST", record.EXTRACTED)
+    paths = record.schematics()
+    assert paths["mp_core"] == record.EXTRACTED
+    assert paths["mp_ubuf"] == "build/xschem/mp_ubuf.spice"
+    assert record.EXTRACTED in record.netlists()

@@ -14,81 +14,110 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
  REF, FB -----> mp_pfd ---- UP, UPB, DN, DNB ----+
  RESET_B -----> (sg13g2 cells)                    |
                                                   v
- IBIAS --> mp_bias -- VBN VBNC VBP VBPC --> +---------------- mp_core ----------------+
- (10 uA)                                    | mp_isrc --IUP/IDN--> mp_sw --OUT--------+---+--> VCTRL
- RANGE ---------------------------------->  |   ^ VGP   IUPR/IDNR    |  |             |   |
-                                            |   |                   X  REP           | mp_lpf
-                                            |   +-- VGPA <- mp_ramp <-(REP, VCTRL)    | 2 k + 20 p,
-                                            +-----------------------------------------+ 2 p shunt
-                           mp_ubuf (unity gain): VCTRL --> X, with C_X
+ IBIAS --> mp_bias -- VBN VBNC VBP VBPC --> +---------------- mp_core (drawn) ---------+
+ (10 uA)                                    | mp_isrc --IUP1..4, IDN1..4--> 4 x mp_slice --SN--+
+ RANGE ---------------------------------->  |   ^ VGP      IUPR, IDNR --> mp_sw  --SN-R1-OUT-+---+--> VCTRL
+                                            |   |                           |   X   REP      |   |
+                                            |   +-- VGPA <- mp_ramp <-(REP, OUT)             | mp_lpf
+                                            +------------------------------------------------+ 2 k + 20 p,
+                           mp_ubuf (unity gain): VCTRL --> X, with C_X                          2 p shunt
 ```
 
 | block | view | job |
 |---|---|---|
 | mp_bias | xschem | cascoded NMOS and PMOS mirror bias from the 10 uA reference |
-| mp_isrc | xschem | 25 uA units: main branch 1 or 4 units by RANGE, replica 4 units; each up unit a fixed share on VBP and a servoed trim share on VGP |
-| mp_sw | xschem | NMOS current-steering pairs into OUT or X, replica copies always on into REP |
+| mp_isrc | xschem | four main 25 uA unit pairs (one to each slice) and four replica units; each up unit a fixed share on VBP and a servoed trim share on VGP |
+| mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges; EN low parks the slice on X |
+| mp_sw | xschem | replica switches (copies of the slice device, always on) into REP; the spike filter from SN to OUT (R1, 222 ohm rppd) with 4 pF from SN to X |
 | mp_ramp | xschem | replica amplifier with the REP compensation network; parks at its balance point while RESET_B is low |
-| mp_ubuf | xschem | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X |
+| mp_ubuf | xschem | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X (6 pF) |
 | mp_lpf | xschem | 2 kohm rppd and 20 pF cap_cmim, 2 pF cap_cmim in parallel |
-| mp_core | SPICE (spice/mp_core.spice) | mp_isrc, mp_sw and mp_ramp; VGPA, VGP and REP are ports |
+| mp_core | SPICE (spice/mp_core.spice), drawn by layout/mp_core.py | mp_isrc, four mp_slice (slice 1 always on, slices 2 to 4 on RANGE), mp_sw and mp_ramp; VGPA, VGP and REP are ports |
 | mp_pfd | SystemVerilog (rtl/mp_pfd.sv) | tri-state PFD of sg13g2 cells with RESET_B; SPICE built by scripts/pfd_spice.py |
 | mimic_pump | SPICE (spice/mimic_pump.spice) | the macro: VDD VSS IBIAS REF FB RESET_B RANGE VCTRL |
 
+## Layout of the core
+
+![mp_core layout](doc/mp_core_layout.png)
+
+`make gds` runs layout/mp_core.py, which places the kit's PCells one at a time and writes
+build/gds/mp_core.gds (436.8 x 118.3 um, 51,646 um2). The main and replica up units sit in one
+common-centroid row with dummies at its ends, the down units and their cascodes likewise, the four
+slices are mirrored about the core's centre line, and mp_ramp's input pair is common-centroid. LVS
+merges parallel devices and cannot see the centroid order, so the script checks the order itself
+and prints it. The picture is made by `make layout-png` (scripts/layout_png.py) from that GDS.
+`signoff run signoff/mp_core.toml` judges the drawn core alone: DRC, LVS against
+build/lvs/mp_core.spice (the leaf netlists and spice/mp_core.spice), capacitance extraction, and
+its locked row, the core's mismatch over 0.30 to 0.50 V in both ranges, fed by mp_bias and loaded
+by mp_ubuf. It ends SIGNOFF PASS, and the planted layout fault (tests/faults/fault_layout.patch,
+slice 1's enable track bridged to RANGE like the other buses) fails its LVS.
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/mimic_pump.toml` of this tree: the
-schematic netlists (leaf cells from xschem, PFD from Yosys), at the four corners tt (1.2 V, 27 C),
-ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), both ranges. Nothing is
-drawn or extracted yet, and no figure comes from a model. The worst value over corners and ranges
-is given with where it occurred.
+The figures below come from `signoff run signoff/mimic_pump.toml -j 8` on this circuit, with the
+drawn core as extracted (capacitance only) and the other cells as schematic netlists (leaf cells
+from xschem, PFD from Yosys). Rows marked "extracted" saw the extracted mp_core; every transistor
+row of the macro does. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V,
+85 C) and ff_hot (1.26 V, 85 C), both ranges. No figure comes from a model yet. The worst value
+over corners and ranges is given with where it occurred.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew | at most 15 % | 4.17 % | tt, 25 uA | met |
-| function: the same at every corner | at most 15 % | 6.13 % | ss_cold, 100 uA | met |
-| mismatch over 0.30 to 0.50 V | at most 3 % | 0.171 % | ss_hot, 100 uA | met |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.491 % | tt | met |
-| static phase offset at 0.40 V | within +-12 ps | +15.81 ps | ff_hot, 25 uA | missed (other points -8.6 to +3.5 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.95 mV | ff_hot | met |
-| phase margin, replica loop | at least 55 deg | 78.2 deg | ff_hot | met (crossover 1.15 to 1.88 MHz) |
-| phase margin, buffer | at least 55 deg | 75.3 deg | ss_cold | met |
-| start-up settling | at most 5 us | 3.10 us | ss_cold, 25 uA | met |
-| supply power, 100 uA, 160 MHz | at most 1.4 mW | 0.735 mW | tt | met |
-| model against transistors on offset | within +-2 ps | not built | | open |
-| PFD bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | open |
-| stretch: mismatch at the worst corner | at most 1 % | 0.171 % | ss_hot, 100 uA | met |
-| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 14.3 pA/rtHz | ff_hot, 100 uA | met |
-| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.27 us | ss_cold, 25 uA | met |
-| own: charge slope 10 ps either side of the crossing | at most 15 % | 15.3 % | ss_hot, 100 uA | missed (three points over 15 %) |
-| own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +48.1 ps | tt, 25 uA | missed |
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| function_tt: gain error of charge per unit skew | at most 15 % | 6.2 % | tt, 100 uA | extracted | met |
+| function: the same at every corner | at most 15 % | 10.5 % | ss_hot, 100 uA | extracted | met |
+| mismatch over 0.30 to 0.50 V | at most 3 % | 0.45 % | ss_hot, 100 uA | extracted | met |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.481 % | tt | extracted | met |
+| static phase offset at 0.40 V | within +-12 ps | +4.90 ps | ss_cold, 100 uA | extracted | met (-1.15 to +4.90 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.85 mV | ff_hot | extracted | met |
+| phase margin, replica loop | at least 55 deg | 71.1 deg | ff_hot | extracted | met (crossover 0.81 to 1.12 MHz) |
+| phase margin, buffer | at least 55 deg | 63.9 deg | ss_cold | extracted | met |
+| start-up settling | at most 5 us | 3.49 us | ss_hot | extracted | met |
+| supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.01 mW | tt | extracted | met |
+| model against transistors on offset | within +-2 ps | not built | | | open |
+| PFD bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | | open |
+| stretch: mismatch at the worst corner | at most 1 % | 0.45 % | ss_hot, 100 uA | extracted | met |
+| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met |
+| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.13 us | 25 uA | extracted | met |
+| own: charge slope 10 ps either side of the crossing | at most 15 % | 70.8 % | 100 uA | extracted | missed (22.9 to 31.5 % at 25 uA; 6.5 and 9.2 % at tt on the schematic) |
+| own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +13.3 ps | tt, 100 uA, sample 3 | extracted | missed (the other 11 samples -7.9 to +11.7 ps) |
 
-The whole sign-off took 8.4 minutes of wall time on 8 cores (59 CPU-minutes), and the whole of
-`.ci/run` on a fresh clone with an empty HOME took 8.0 minutes on the same machine. It ends SIGNOFF
-OPEN: every failing row stands in `signoff/pending` with its figure and reason. The design
-failures met so far, with cause and fix, are in `doc/failures.md`, and every review finding is
+That run took 2231 s of wall time on 8 cores while other simulations shared the machine, and it
+ended SIGNOFF OPEN: every failing row stands in `signoff/pending` with its figure and reason. The
+last landed CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests, this sign-off
+and `signoff run signoff/mp_core.toml`) took 2006 s. The design failures met so far, with cause
+and fix, and the records of each attempt are in `doc/failures.md`, and every review finding is
 listed with the run that covers it in `doc/design_review.rst`.
 
 ## Departures from the plan
 
+- The switch core is split into four range slices. Each slice takes one main up and one main
+  down unit and has its own steering pairs, so the switch charge scales with the range current;
+  in the 25 uA range slices 2 to 4 are parked on X by their EN input in the drive path, and the
+  PFD sees the same load in both ranges. Each slice makes its own make-before-break edges with a
+  local gate and cross-coupled NAND pair from UP (DN) alone; with one shared pair driven from the
+  PFD, a few ps of the PFD's pulse-width error became charge, and the offset spread over six
+  mismatch samples was 27 ps sigma in the 25 uA range (split table in doc/failures.md).
+- Every steering switch is an NMOS pass device of one 6 um finger, with 4 um dummies. Narrower
+  fingers starve the up source at ss_cold (R12); wider switches raise the ripple above 4 mV.
+  The replica's always-on switches are copies of the slice device.
 - mp_ramp and mp_core have a RESET_B port. While RESET_B is low, mp_ramp shorts its inputs and its
-  first-stage outputs and diode-connects its output PMOS, so VGP settles within 40 to 85 mV of VBP
-  and the amplifier leaves reset at its balance point. A plain switch from VGP to VBP loaded VBP with
-  the 20 pF Miller capacitor and slowed the bias after the supply ramp (doc/failures.md).
-- Every steering switch is an NMOS pass device, 16 um, with 1 um dummies, so that the PFD's four
-  outputs see one load and the up switch keeps its headroom at ss_cold (R9 allows either type).
+  first-stage outputs and diode-connects its output PMOS, so VGP settles near VBP and the amplifier
+  leaves reset at its balance point. A plain switch from VGP to VBP loaded VBP with the 20 pF
+  Miller capacitor and slowed the bias after the supply ramp (doc/failures.md).
 - C_X is 6 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
   charge slope near zero skew was 17 to 25 % low (doc/failures.md).
-- The buffer's unity-gain frequency is 43 to 70 MHz, not 80 MHz: X is held by C_X and by the 4 pF of
-  the spike filter below, so the buffer only has to restore X between pulses.
-- mp_sw puts the UP and DN switches on an inner node with 74 ohm to OUT and 4 pF to X. The node
-  holds the gate-edge charge of each switching instant, and OUT gets its average; the ripple fell
-  from 9.6 mV to 2.3 mV at tt. The 4 pF returns to X, which follows VCTRL, so the loop filter is
-  unchanged at loop frequencies.
+- mp_ubuf's input pair is 160 um / 0.5 um in 32 fingers, its mirror 24 um / 3 um and its output
+  device 80 um, for an X offset sigma of about 0.3 mV; each mV of X offset costs about 5 ps of
+  offset in the 25 uA range. Its unity-gain frequency is 41 to 65 MHz, not 80 MHz: X is held by
+  C_X and by the 4 pF of the spike filter, so the buffer only has to restore X between pulses.
+- The switches steer into an inner node SN with R1 (222 ohm rppd, 8 um x 6 um) to OUT and 4 pF
+  from SN to X. SN holds the gate-edge charge of each switching instant and OUT gets its average;
+  the 4 pF returns to X, which follows VCTRL, so the loop filter is unchanged at loop frequencies.
 - The PFD detects both-set on Q_N with two NOR gates of equal load, and ends the pulses through a
   gated path rather than through the flip-flops' own reset, which alone gave a 690 ps overlap.
-- Idle main units in the 25 uA range keep their current in a small dump switch, so the loads on
-  VBN, VBP and VGP do not change with RANGE; this costs about 150 uA in the 25 uA range.
+- The core is drawn (layout/mp_core.py) and every row of the macro runs on its extracted
+  netlist. In each slice the source feed runs between the quiet EN and SN tracks, away from the
+  gate tracks, whose edge coupling had moved the offset by 15 to 18 ps (doc/failures.md).
 
 ## Running it
 
@@ -112,22 +141,30 @@ Run the tests of the measurement code:
 
 `make sim BENCH=spo CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
 sign-off (all four corners, both ranges, the Monte Carlo rows). CI (`.ci/run`) installs the Python
-packages, builds everything from source, runs the tests and then `signoff run` on
-`signoff/mimic_pump.toml`.
+packages, builds everything from source (netlists, the PFD's SPICE and the core's GDS), runs the
+tests and then `signoff run` on every configuration in signoff/: `signoff/mimic_pump.toml` (the
+macro, on the extracted core) and `signoff/mp_core.toml` (the drawn core alone).
 
-Two records run outside CI and write their result under build/records:
+Records run outside CI and write their result under build/records. Each runs on the schematic
+netlists, or with `CORE=extracted` on the drawn core's extracted netlist (the target first runs
+`signoff run signoff/mp_core.toml --only lvs,pex`); the result's first line says which.
 
 | target | run | result |
 |---|---|---|
 | `make lock-record` | the macro in a locked loop at tt in the 25 uA range, with a linear VCO outside the IP that drives FB through 50 ohm | settled skew t(FB) - t(REF), averaged over the last cycles |
 | `make drift-record` | the macro at ss_cold, both ranges, with its filter started at 0.40 V and the clocks at zero skew, for many replica-loop time constants | drift of VCTRL and VGP per microsecond over the second half |
+| `make crossings-record` | each block's shortest bench at the supply, temperature and passive corners that the specification's ranges allow beyond its four corners | each figure against its row's limit (crossings.md) |
+| `make review-runs SEEDS=P,N` | spo with C_X doubled and halved and with other PFD drivers, acquire with the mismatch samples P and N | review_runs.md |
+| `make spo-split` | spo at tt with mismatch in one block at a time, six samples, schematic only | the spread by block |
 
-Each builds its own deck from the kit's models for the corner and the same netlists as the
-benches (build/records/NAME/header.spice and cells.spice), and prints the VCO gain, the number
-of cycles and the time step with its result.
+The lock and drift records build their own deck from the kit's models for the corner and the same
+netlists as the benches (build/records/NAME/header.spice and cells.spice), and print the VCO
+gain, the number of cycles and the time step with their result. doc/design_review.rst gives the
+figures of the last run of each.
 
-Tools used as installed on the machine: ngspice 45, xschem, Yosys with read_slang, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (from PyPI).
+Tools used as installed on the machine: ngspice 45, xschem, Yosys with read_slang, KLayout's
+Python module (in `$PYTHON_EXE`) for the layout script, Magic and Netgen through signoff, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (from PyPI).
 
 ## Files
 
@@ -136,8 +173,10 @@ kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (from PyPI).
 | cells/ | leaf cells, xschem schematics and symbols |
 | spice/ | hand-written SPICE of mp_core and mimic_pump |
 | rtl/ | the PFD netlist |
+| layout/ | layout/mp_core.py, the script that draws the core |
 | benches/ | ngspice decks; benches/frame.inc is the common bench frame |
-| mimic/ | measurement code (raw files, extractors), the command benches spo and ripple, and the lock and drift records |
-| tests/ | pytest cases of the extractors and the record helpers; tests/cases holds the synthetic raw files and their generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the one documentation folder: design failures and the design review table |
+| mimic/ | measurement code (raw files, extractors), the command benches spo and ripple, and the records (lock, drift, crossings, review runs) |
+| scripts/ | the PFD's SPICE from its netlist, the layout picture, the offset split by block |
+| tests/ | pytest cases of the extractors and the record helpers; tests/cases holds the synthetic raw files and their generator; tests/faults the planted faults |
+| signoff/ | the sign-off configurations (mimic_pump, mp_core), their locked limits and the pending list |
+| doc/ | the one documentation folder: design failures, the design review table and the layout picture |

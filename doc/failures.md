@@ -114,3 +114,9 @@ The first drawn core ran each slice's IUP (and IDN) feed on an M2 track between 
 
 ## mp_core layout: slope error of the extracted core (open)
 Extracted, the charge per cycle grows faster with skew than the range current: slope error 24.2 % (25 uA) and 62.2 % (100 uA) at tt, against 6.5 and 9.2 % on the schematic. The pulse-width difference at the switch gates grows by 30.5 ps for 20 ps of skew (schematic 21.5 ps): the slices' falling edge runs through four gates in 285 to 295 ps once the wiring is on, and that delay shifts by -3 ps (up) and +6 ps (down) between skews of -24 and -4 ps, while the PFD's own outputs gain 1.16 (schematic 1.07) under the heavier bus. Grounding every coupling capacitor of the core brought the gain to 1.26 and the slope to 129 uA at 100 uA, so both the added load and the coupling take part. Faster local drivers (larger NAND, inverter and latch devices) are the next step; they widen the slice, which must still fit over the arrays. The row stays in signoff/pending with its figures.
+
+## Records: the review runs' PFD variants simulated the stock PFD
+The first `make review-runs` on this design read +2.31 ps for the buf_4 and the buf_1 drivers alike, the same as the design as drawn (ss_cold, 25 uA, extracted core). The variant wrote its changed PFD netlist into the run folder, but the folder's cells.spice already held the stock PFD, and the deck read only cells.spice. The same run stopped at the C_X variants, whose search string no longer matched mp_ubuf's netlist. The variant now replaces the PFD in cells.spice and fails unless it replaced it exactly once, and the C_X change fails unless it finds mp_ubuf's one 63 x 63 um capacitor.
+
+## Slices with slow PFD edges: a dead zone (open)
+R9's review run with the PFD's four drivers as buf_1 (edges about doubled) failed the spo bench at ss_cold in the 25 uA range: the net charge per cycle did not rise between skews of -10 and +10 ps (slope -7.7 nA against the 25 uA range current; extracted core, `make review-runs SEEDS=6,25 CORE=extracted`). With buf_4 the offset was +2.66 ps against +2.31 ps with the drawn buf_2. Each slice regenerates its edges from UP or DN through a local gate and a cross-coupled NAND pair; with slow input edges the up and down chains likely no longer keep the small pulse-width difference, which is the dead zone that S3 guards. Not mended: the drawn PFD's buf_2 drivers do not show it, and the faster slice drivers named in the slope entry above are the next step for both.
