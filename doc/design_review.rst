@@ -197,8 +197,9 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - The acquire bench's time step is set from the accuracy it needs, the table and the
        sign-off run their benches side by side, and CI runs every configuration in signoff/
        once.
-     - The README gives the time of the last landed ``.ci/run`` on a fresh clone (2006 s,
-       8 cores, with the drawn core and both configurations).
+     - The last ``.ci/run`` on a fresh clone with an empty HOME (commit b43a3bf, both
+       configurations, the machine to itself on 8 cores) took 2238 s, 37.3 min, of which the
+       macro's spec stage took 2122 s on the extracted core: over the 30 min aim, open.
 
 Records outside CI
 ------------------

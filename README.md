@@ -70,21 +70,24 @@ over corners and ranges is given with where it occurred.
 | static phase offset at 0.40 V | within +-12 ps | +4.90 ps | ss_cold, 100 uA | extracted | met (-1.15 to +4.90 ps) |
 | ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.85 mV | ff_hot | extracted | met |
 | phase margin, replica loop | at least 55 deg | 71.1 deg | ff_hot | extracted | met (crossover 0.81 to 1.12 MHz) |
-| phase margin, buffer | at least 55 deg | 63.9 deg | ss_cold | extracted | met |
-| start-up settling | at most 5 us | 3.49 us | ss_hot | extracted | met |
+| phase margin, buffer | at least 55 deg | 64.0 deg | ss_cold | extracted | met |
+| start-up settling | at most 5 us | 3.49 us | ss_hot, 25 uA | extracted | met |
 | supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.01 mW | tt | extracted | met |
 | model against transistors on offset | within +-2 ps | not built | | | open |
 | PFD bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | | open |
 | stretch: mismatch at the worst corner | at most 1 % | 0.45 % | ss_hot, 100 uA | extracted | met |
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met |
-| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.13 us | 25 uA | extracted | met |
-| own: charge slope 10 ps either side of the crossing | at most 15 % | 70.8 % | 100 uA | extracted | missed (22.9 to 31.5 % at 25 uA; 6.5 and 9.2 % at tt on the schematic) |
+| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.13 us | ss_cold, 25 uA | extracted | met |
+| own: charge slope 10 ps either side of the crossing | at most 15 % | 70.8 % | ss_cold, 100 uA | extracted | missed (22.9 to 31.5 % at 25 uA; 6.5 and 9.2 % at tt on the schematic) |
 | own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +13.3 ps | tt, 100 uA, sample 3 | extracted | missed (the other 11 samples -7.9 to +11.7 ps) |
 
-That run took 2231 s of wall time on 8 cores while other simulations shared the machine, and it
-ended SIGNOFF OPEN: every failing row stands in `signoff/pending` with its figure and reason. The
-last landed CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests, this sign-off
-and `signoff run signoff/mp_core.toml`) took 2006 s. The design failures met so far, with cause
+signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
+rows, because mp_bias, mp_ubuf, mp_lpf and the PFD have no layout; the runs' cells.spice holds
+the extracted mp_core. The same figures came from the sign-off inside the last `.ci/run` on a
+fresh clone with an empty HOME, of commit b43a3bf: it ended SIGNOFF OPEN for mimic_pump (every
+failing row stands in `signoff/pending` with its figure and reason) and SIGNOFF PASS for mp_core,
+exit 0. That CI run took 2238 s (37.3 min) with the machine to itself on 8 cores, of which the
+macro's spec stage took 2122 s. This is over the 30 min aim of review finding R14. The design failures met so far, with cause
 and fix, and the records of each attempt are in `doc/failures.md`, and every review finding is
 listed with the run that covers it in `doc/design_review.rst`.
 
