@@ -45,12 +45,6 @@ def slice_gates(scale):
     return change
 
 
-def _swap(text, old, new):
-    if old not in text:
-        raise BenchError(f"'{old}' not in the netlist")
-    return text.replace(old, new)
-
-
 def pfd_drivers(cell):
     """The PFD's four output buffers replaced by another kit buffer, in the folder's cells.spice."""
     def change(path):
