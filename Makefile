@@ -6,11 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := mp_bias mp_isrc mp_slice mp_sw mp_ramp mp_ubuf mp_lpf
 CONFIG := signoff/mimic_pump.toml
 CORNER ?= tt
-BENCHES := function mismatch spo ripple pm_replica pm_buffer startup power acquire noise
+BENCHES := function mismatch spo ripple model pm_replica pm_buffer startup power acquire noise pfd_tb pfd_flow
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/spice/mp_pfd.spice
 
-.PHONY: all netlist sim table test signoff clean gds layout-png
+.PHONY: all netlist sim table test signoff clean gds layout-png flow
 
 all: netlist
 
@@ -22,8 +22,17 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
-# PFD from its cell netlist
-build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py
+# PFD through the kit's stock OpenROAD flow; its SPEF adds the routed wiring to the PFD's SPICE
+PFD_SPEF := build/flow/results/ihp-sg13g2/mp_pfd/base/6_final.spef
+
+$(PFD_SPEF): rtl/mp_pfd.sv $(wildcard flow/*)
+	flow/run.sh
+
+flow:
+	flow/run.sh
+
+# PFD from its cell netlist, with the routed wiring
+build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py $(PFD_SPEF)
 	@mkdir -p build/spice
 	$(PYTHON) scripts/pfd_spice.py rtl/mp_pfd.sv $@
 
@@ -50,7 +59,7 @@ sim: netlist
 
 # whole macro at typical without mismatch samples: every bench once, side by side, one table
 JOBS ?= $(shell nproc)
-TABLE_ORDER := acquire spo ripple $(filter-out acquire spo ripple,$(BENCHES))
+TABLE_ORDER := acquire spo ripple model $(filter-out acquire spo ripple model,$(BENCHES))
 
 table: netlist
 	@rm -rf build/table && mkdir -p build/table && date +%s > build/table/start
@@ -87,7 +96,7 @@ signoff: netlist
 
 # records outside CI, written under build/records
 # CORE=extracted runs them on the drawn core's extracted netlist (capacitance only)
-.PHONY: lock-record drift-record crossings-record review-runs spo-split core-netlist
+.PHONY: lock-record drift-record crossings-record review-runs spo-split core-netlist model-records
 CORE ?= schematic
 CORE_NETLIST := build/signoff/mp_core/netlists/mp_core.spice
 ifeq ($(CORE),extracted)
@@ -119,6 +128,20 @@ review-runs: $(RECORD_DEPS)
 
 spo-split: netlist
 	$(PYTHON) scripts/spo_split.py
+
+# long records on the real-number model at CORNER, its parameters from block simulations of both ranges
+model-records: $(RECORD_DEPS)
+	$(RECORD_ENV) $(PYTHON) -m mimic.model_records --corner $(CORNER)
+
+# PFD logic bench by itself
+.PHONY: pfd-tb datasheet-plots
+pfd-tb:
+	$(PYTHON) -m mimic.pfd_tb build/pfd_tb
+
+# The committed datasheet curves doc/datasheet_*.png are made by this target from the last
+# sign-off run of the macro. Remake them after a run that changes the figures.
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/mimic_pump --out doc
 
 clean:
 	rm -rf build

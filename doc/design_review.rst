@@ -50,8 +50,10 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - high
      - The RESET_B pin is gated into both flip-flop resets.
      - Bench startup releases RESET_B after the supply ramp. The other transient benches take
-       their operating point with RESET_B high and the flip-flops forced clear. The Icarus
-       reset test from unknown states: not yet (PFD bench work).
+       their operating point with RESET_B high and the flip-flops forced clear. Row
+       ``logic_reset`` (bench pfd_tb, Icarus with the kit's cell models): both flip-flops start
+       unknown, RESET_B is held low for 2 ns, and 18 reads after the release find 0 unknown
+       outputs.
    * - R5
      - Inner nodes of the drawn core are out of reach.
      - medium
@@ -77,8 +79,9 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - high
      - A linear SPO budget that includes the X term. X is held by C_X of 6 pF and the 4 pF of
        the switch cell's spike filter, and mp_ubuf restores it between pulses.
-     - Bench spo prints x_dn_mv (V(X) - V(VCTRL) at the DN edge) at every corner: -0.13 to
-       +0.95 mV (extracted, signoff run). ``make review-runs CORE=extracted`` with C_X doubled
+     - Bench spo prints x_dn_mv (V(X) - V(VCTRL) at the DN edge) at every corner (extracted,
+       signoff run). ``make review-runs CORE=extracted``, before the PFD's routed wiring was
+       added and not rerun since, with C_X doubled
        and halved at tt, ss_hot and ff_hot, both ranges: doubled -0.05 to +0.40 ps (25 uA) and
        +4.51 to +4.94 ps (100 uA), halved -3.12 to -2.57 ps and -0.11 to +0.78 ps, against
        -1.15 to -0.66 and +2.93 to +3.54 ps as drawn; x_dn_mv about halves and doubles with
@@ -90,7 +93,7 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - NMOS pass devices in the low window, each pair driven make-before-break.
      - Bench spo prints up_source_v (lowest voltage of the up pair's source node) at every
        corner: 0.382 to 0.389 V (extracted, review runs). ``make review-runs CORE=extracted``
-       with the PFD's four drivers as buf_4 and buf_1 (edges about halved and doubled), ss_cold,
+       (before the PFD's routed wiring, not rerun) with the PFD's four drivers as buf_4 and buf_1 (edges about halved and doubled), ss_cold,
        25 uA: buf_4 +2.66 ps against +2.31 ps as drawn. With buf_1 the spo bench failed: the
        charge per cycle did not rise between skews of -10 and +10 ps (slope -7.7 nA against
        25 uA), a dead zone that the drawn PFD's buf_2 drivers do not show. Open, in
@@ -110,20 +113,30 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        2.6 ps (100 uA) before the slices and the larger buffer, and 6.2 / 5.7 ps in attempt 1 of
        the slices (doc/failures.md); the split was not rerun on the final design.
      - Own row ``spo_mismatch``: spo with fixed-seed mismatch in every block (PFD cells, core,
-       buffer), 6 samples at tt, both ranges: -7.9 to +6.1 ps (25 uA) and -3.6 to +13.3 ps
-       (100 uA), sample 3 at 100 uA outside (extracted, signoff run), listed in
-       ``signoff/pending``.
+       buffer), 6 samples at tt, both ranges: -7.7 to +6.8 ps (25 uA) and -1.8 to +14.9 ps
+       (100 uA), samples 3 and 4 at 100 uA outside (extracted core, routed PFD, signoff run),
+       listed in ``signoff/pending`` after three recorded attempts.
    * - S2
      - The PFD that ngspice simulates comes from the source netlist, while the stock OpenROAD
        flow may buffer, resize or remove cells (part of the reset delay chain, a buffer in the
        REF path only). This moves the overlap and the path matching without any violation or
        negative slack.
      - high
-     - Not built yet. The flow script must mark every PFD cell and net don't-touch, fail when
-       the routed netlist differs from the source in cells or connections, and hand the routed
-       net capacitances to the PFD's SPICE.
-     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack`` stand in
-       ``signoff/pending`` with that rule in their reason.
+     - flow/run.sh runs the stock flow with every PFD cell and signal net marked don't-touch
+       after synthesis and the clock nets kept out of the tree, then compares the routed
+       database with the source netlist (ports, cells, masters and every pin's net, fill and
+       decap cells left out) and exits 1 on any difference. scripts/pfd_spice.py adds each
+       routed net's SPEF capacitance to build/spice/mp_pfd.spice (27 nets, 42.8 fF in all),
+       and CI runs the flow before the netlists, so every transistor bench simulates the routed
+       PFD.
+     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack`` (bench
+       pfd_flow, signoff run, on the results of ``make flow``): 0 netlist differences over 22
+       cells and 27 nets, 0 route DRC, antenna, slew, capacitance and fanout violations, setup
+       slack 0.611 ns (slow) and hold slack 0.276 ns (fast), REF to UP minus FB to DN -2.4 ps
+       (slow) and -0.7 ps (fast). flow/compare_netlists.py on an edited copy of the source (one
+       master changed, one pin moved, one buffer added) found 9 differences and exited 1 (a
+       run by hand). The routed wiring moved spo by +4 to +6 ps in the 100 uA range
+       (doc/failures.md).
    * - S3
      - A dead zone around zero skew passes the spo bench, which interpolates between skews
        outside it, and the function bench at +-1 ns, while the loop may rest anywhere inside
@@ -132,8 +145,9 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - The spo bench finds the crossing in two passes and measures the charge slope between
        skews 10 ps either side of it.
      - Own row ``spo_slope`` (``spo.slope_err_pct``, at most 15 %), both ranges, every corner:
-       22.9 to 31.5 % (25 uA) and 62.2 to 70.8 % (100 uA) on the extracted core (signoff run),
-       6.5 and 9.2 % at tt on the schematic; listed in ``signoff/pending``. No dead zone: the
+       15.6 to 24.0 % (25 uA) and 31.5 to 43.9 % (100 uA) on the extracted core with the routed
+       PFD (signoff run), 6.5 and 9.2 % at tt on the schematic; listed in ``signoff/pending``
+       after three recorded attempts. No dead zone: the
        charge slope is steeper than the range current, not flatter (doc/failures.md).
    * - R10
      - The offset measured into a held control node is not the loop's offset. In a locked loop
@@ -145,10 +159,12 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - spo, spo_slope, spo_mismatch and ripple must take the net charge from the current into
        mp_lpf's capacitors, with VCTRL loaded by the filter and the VCO input and held by no
        source.
-     - The loaded bench is in place: spo -1.15 to +4.90 ps at every corner and range
-       (extracted, signoff run). ``make lock-record CORE=extracted`` (tt, 25 uA, a linear VCO of
-       500 MHz/V outside the IP, 320 cycles) settles at t(FB) - t(REF) = -1.27 ps, where spo
-       reads -0.66 ps.
+     - The loaded bench is in place: spo -0.85 to +9.44 ps at every corner and range
+       (extracted core, routed PFD, signoff run). ``make lock-record CORE=extracted`` (tt, 25 uA,
+       a linear VCO of 500 MHz/V outside the IP, 320 cycles) settles at t(FB) - t(REF) =
+       -0.41 ps, where spo reads +0.11 ps. The model in the same loop (``make model-records
+       CORE=extracted``) settles at +0.03 ps, and the model bench's offset differs from the
+       transistors' by -0.19 to +0.67 ps at every corner and range (row ``model_spo``).
    * - R11
      - The offset is a small difference of large switching transients. Each switching event
        moves about 10 fC through OUT each way (humps of +80 uA for 60 ps, a tail of -35 uA for
@@ -160,8 +176,8 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        make-before-break from UP or DN, so the switch charge scales with the range current and
        the PFD's pulse-width error no longer becomes shared switch charge. 6 um switches, 4 um
        dummies, the spike filter's R1 at 222 ohm.
-     - Own row ``spo``: -1.15 to +4.90 ps at every corner and range (extracted, signoff run),
-       met. Own row ``spo_mismatch``: one sample of 12 outside (see S1). The split by block
+     - Row ``spo``: -0.85 to +9.44 ps at every corner and range (extracted core, routed PFD,
+       signoff run), met. Own row ``spo_mismatch``: two samples of 12 outside (see S1). The split by block
        (``make spo-split``) in doc/failures.md.
    * - R12
      - Narrow slice switches starve the up source at ss_cold. With VCTRL at 0.50 V the NMOS up
@@ -197,16 +213,22 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - The acquire bench's time step is set from the accuracy it needs, the table and the
        sign-off run their benches side by side, and CI runs every configuration in signoff/
        once.
-     - The last ``.ci/run`` on a fresh clone with an empty HOME (commit b43a3bf, both
-       configurations, the machine to itself on 8 cores) took 2238 s, 37.3 min, of which the
-       macro's spec stage took 2122 s on the extracted core: over the 30 min aim, open.
+     - @CIRUN@
 
 Records outside CI
 ------------------
 
 Each record is a make target that writes its result under build/records and names the netlists
-that it ran on in its first line. The figures here are from one run of each on this design with
-``CORE=extracted`` (the drawn core's extracted netlist in place of its schematic).
+that it ran on in its first line. The figures here are from one run of each with
+``CORE=extracted`` (the drawn core's extracted netlist in place of its schematic). The lock and
+model records ran on the PFD with its routed wiring; the crossings, drift and review runs ran
+before that wiring was added and were not run again.
+
+- ``make model-records CORE=extracted`` (tt): both ranges' parameters from block simulations, then the model
+  in a loop with a linear VCO of 500 MHz/V: locked at +0.03 ps (25 uA) and +5.48 ps (100 uA)
+  from +100 ps, the same after a +1 % REF step, and at the other range's figure within 6 and
+  23 cycles after RANGE flips. Charge per cycle over -100 to +100 ps matches the transistors'
+  within 0.06 fC (25 uA) and 0.31 fC (100 uA) after six cycles from 0.40 V.
 
 - ``make crossings-record CORE=extracted``: each block's shortest bench (mismatch, pm_replica,
   pm_buffer, function, spo) at the crossings that the specification's ranges allow: ss at 1.26 V

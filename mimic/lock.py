@@ -82,12 +82,7 @@ def skews(plot, vdd):
     fb = record.rising_edges(t, plot["v(fb)"], vdd / 2)
     if ref.size < 2 or fb.size < 2:
         raise BenchError(f"{ref.size} REF and {fb.size} FB edges: the clocks did not run")
-    nearest = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
-    pick = np.where(np.abs(fb[nearest - 1] - ref) < np.abs(fb[nearest] - ref), nearest - 1, nearest)
-    skew = fb[pick] - ref
-    if np.any(np.abs(skew) >= PERIOD / 2):
-        raise BenchError("an FB edge lies half a period or more from its REF edge: the loop slipped")
-    return skew
+    return record.edge_skews(ref, fb)
 
 
 def main(argv):

@@ -8,7 +8,7 @@ import tomllib
 
 import numpy as np
 
-from .bench import BenchError
+from .bench import PERIOD, BenchError
 from .sim import ERRORS, OSDI
 
 CONFIG = "signoff/mimic_pump.toml"
@@ -165,6 +165,17 @@ def rising_edges(t, v, level):
     k = np.nonzero(below & (v[1:] >= level))[0]
     share = (level - v[k]) / (v[k + 1] - v[k])
     return t[k] + share * (t[k + 1] - t[k])
+
+
+def edge_skews(ref, fb):
+    """t(FB) - t(REF) at each REF edge, from the nearest FB edge."""
+    ref, fb = np.asarray(ref), np.asarray(fb)
+    nearest = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    pick = np.where(np.abs(fb[nearest - 1] - ref) < np.abs(fb[nearest] - ref), nearest - 1, nearest)
+    skew = fb[pick] - ref
+    if np.any(np.abs(skew) >= PERIOD / 2):
+        raise BenchError("an FB edge lies half a period or more from its REF edge: the loop slipped")
+    return skew
 
 
 def cycle_means(t, v, start, period, count):

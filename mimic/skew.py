@@ -28,15 +28,16 @@ def frame(extra=""):
 {extra}"""
 
 
-def loaded_deck(skews, tag, cycles):
+def loaded_deck(skews, tag, cycles, probes=()):
     """One transient per skew with VCTRL free on its loads, started at 0.40 V."""
     stop = FIRST_EDGE + PERIOD / 2 + cycles * PERIOD + 0.3e-9
+    extra = "".join(f" {probe}" for probe in probes)
     runs = []
     for index, skew in enumerate(skews):
         runs.append(f"alterparam skew={skew:.6e}\nreset\ntran 5p {stop:.4e} 0 5p\n"
                     f"let ipump = {' + '.join(CHARGE_PATHS)}\nsettype notype ipump\n"
-                    f"write {tag}_{index}.raw {PROBES}")
-    body = frame(f".save {SAVES}\n.control\n" + "\n".join(runs) + "\n.endc")
+                    f"write {tag}_{index}.raw {PROBES}{extra}")
+    body = frame(f".save {SAVES}{extra}\n.control\n" + "\n".join(runs) + "\n.endc")
     return sim.deck(f"mimic-pump {tag}: charge per cycle over skew", body)
 
 
@@ -48,7 +49,7 @@ def cycle_charges(plot, cycles):
                      for k in range(cycles)])
 
 
-def charges(skews, tag, settled=True):
+def charges(skews, tag, settled=True, probes=()):
     """Net charge per cycle into VCTRL for each skew, and the plots.
 
     The replica loop lags a moving VCTRL, so the charge per cycle settles over several cycles
@@ -57,7 +58,7 @@ def charges(skews, tag, settled=True):
     """
     for cycles in CYCLES if settled else CYCLES[:1]:
         name = f"{tag}_{cycles}c"
-        sim.run(name, loaded_deck(skews, name, cycles))
+        sim.run(name, loaded_deck(skews, name, cycles, probes))
         plots = [raw.plot(f"{run_dir()}/{name}_{index}.raw") for index in range(len(skews))]
         per_cycle = [cycle_charges(plot, cycles) for plot in plots]
         drifts = [abs(values[-1] - values[-2]) for values in per_cycle]
@@ -72,16 +73,23 @@ def charges(skews, tag, settled=True):
                      f"more than {SETTLED * 1e15:.2f} fC: not in periodic steady state")
 
 
-def zero_skew():
-    """Zero-charge skew in two passes; returns (skew, slope error %, plots of the second pass)."""
+def zero_skew(probes=(), passes=None):
+    """Zero-charge skew in two passes; returns (skew, slope error %, plots of the second pass).
+
+    Where passes is a dict, it receives each pass as (skews, charges, plots).
+    """
     current = range_current()
     first = [-SPAN, SPAN]
     # the first pass only places the second, so it need not be settled
-    values, _ = charges(first, "skew_coarse", settled=False)
+    values, coarse = charges(first, "skew_coarse", settled=False, probes=probes)
+    if passes is not None:
+        passes["coarse"] = (first, values, coarse)
     guess, _ = measure.zero_crossing(first, values)
     progress(f"first estimate {guess * 1e12:+.2f} ps")
     second = [guess - SPAN, guess + SPAN]
-    values, plots = charges(second, "skew_fine")
+    values, plots = charges(second, "skew_fine", probes=probes)
+    if passes is not None:
+        passes["fine"] = (second, values, plots)
     crossing, _ = measure.zero_crossing(second, values)
     slope = measure.slope_error_pct(second[0], values[0], second[1], values[1], current)
     return crossing, slope, plots

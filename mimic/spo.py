@@ -1,7 +1,5 @@
 """Static phase offset bench: the skew of zero net charge at VCTRL = 0.40 V"""
 
-import sys
-
 import numpy as np
 
 from . import measure, raw

@@ -54,42 +54,45 @@ slice 1's enable track bridged to RANGE like the other buses) fails its LVS.
 
 ## Results
 
-The figures below come from `signoff run signoff/mimic_pump.toml -j 8` on this circuit, with the
-drawn core as extracted (capacitance only) and the other cells as schematic netlists (leaf cells
-from xschem, PFD from Yosys). Rows marked "extracted" saw the extracted mp_core; every transistor
-row of the macro does. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V,
-85 C) and ff_hot (1.26 V, 85 C), both ranges. No figure comes from a model yet. The worst value
-over corners and ranges is given with where it occurred.
+The figures below come from `signoff run signoff/mimic_pump.toml -j 8` on this design, with the
+drawn core as extracted (capacitance only), the PFD with its routed wiring from the stock flow's
+SPEF, and the other cells as schematic netlists (leaf cells from xschem, PFD from Yosys). Rows
+marked "extracted" saw the extracted mp_core; every transistor row of the macro does. The corners
+are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C),
+both ranges. The worst value over corners and ranges is given with where it occurred.
 
-| row | limit | worst | where | netlist | status |
+| row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew | at most 15 % | 6.2 % | tt, 100 uA | extracted | met |
-| function: the same at every corner | at most 15 % | 10.5 % | ss_hot, 100 uA | extracted | met |
+| function_tt: gain error of charge per unit skew | at most 15 % | 6.86 % | tt, 100 uA | extracted | met |
+| function: the same at every corner | at most 15 % | 11.4 % | ss_hot, 100 uA | extracted | met |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.45 % | ss_hot, 100 uA | extracted | met |
 | mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.481 % | tt | extracted | met |
-| static phase offset at 0.40 V | within +-12 ps | +4.90 ps | ss_cold, 100 uA | extracted | met (-1.15 to +4.90 ps) |
+| static phase offset at 0.40 V | within +-12 ps | +9.44 ps | ss_cold, 100 uA | extracted | met (-0.85 to +9.44 ps) |
 | ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.85 mV | ff_hot | extracted | met |
-| phase margin, replica loop | at least 55 deg | 71.1 deg | ff_hot | extracted | met (crossover 0.81 to 1.12 MHz) |
-| phase margin, buffer | at least 55 deg | 64.0 deg | ss_cold | extracted | met |
+| phase margin, replica loop | at least 55 deg | 71.1 deg | ff_hot, 25 uA | extracted | met |
+| phase margin, buffer | at least 55 deg | 64.0 deg | ss_cold, 25 uA | extracted | met |
 | start-up settling | at most 5 us | 3.49 us | ss_hot, 25 uA | extracted | met |
-| supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.01 mW | tt | extracted | met |
-| model against transistors on offset | within +-2 ps | not built | | | open |
-| PFD bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | | open |
+| supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.02 mW | tt | extracted | met |
+| model against transistors on offset | within +-2 ps | +0.67 ps | ss_cold, 100 uA | model and extracted | met |
+| PFD bench: mismatched outputs | 0 | 0 | Icarus | PFD netlist | met |
+| PFD reset test: unknown outputs after reset | 0 | 0 | Icarus | PFD netlist | met |
+| PFD stock flow: violations after detailed routing | 0 | 0 | slow and fast | routed PFD | met |
+| PFD stock flow: setup slack, 5 % derate | at least 0 ns | 0.611 ns | slow | routed PFD | met |
+| PFD stock flow: hold slack, 5 % derate | at least 0 ns | 0.276 ns | fast | routed PFD | met |
 | stretch: mismatch at the worst corner | at most 1 % | 0.45 % | ss_hot, 100 uA | extracted | met |
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met |
-| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.13 us | ss_cold, 25 uA | extracted | met |
-| own: charge slope 10 ps either side of the crossing | at most 15 % | 70.8 % | ss_cold, 100 uA | extracted | missed (22.9 to 31.5 % at 25 uA; 6.5 and 9.2 % at tt on the schematic) |
-| own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +13.3 ps | tt, 100 uA, sample 3 | extracted | missed (the other 11 samples -7.9 to +11.7 ps) |
+| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.14 us | ss_cold, 25 uA | extracted | met |
+| own: charge slope 10 ps either side of the crossing | at most 15 % | 43.9 % | ff_hot, 100 uA | extracted | missed (15.6 to 24.0 % at 25 uA) |
+| own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +14.9 ps | tt, 100 uA, sample 3 | extracted | missed (sample 4 +14.6 ps; the other 10 samples -7.7 to +6.8 ps) |
 
 signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
 rows, because mp_bias, mp_ubuf, mp_lpf and the PFD have no layout; the runs' cells.spice holds
-the extracted mp_core. The same figures came from the sign-off inside the last `.ci/run` on a
-fresh clone with an empty HOME, of commit b43a3bf: it ended SIGNOFF OPEN for mimic_pump (every
-failing row stands in `signoff/pending` with its figure and reason) and SIGNOFF PASS for mp_core,
-exit 0. That CI run took 2238 s (37.3 min) with the machine to itself on 8 cores, of which the
-macro's spec stage took 2122 s. This is over the 30 min aim of review finding R14. The design failures met so far, with cause
-and fix, and the records of each attempt are in `doc/failures.md`, and every review finding is
-listed with the run that covers it in `doc/design_review.rst`.
+the extracted mp_core. The two missed rows are the project's own and stand in `signoff/pending`
+with three recorded attempts each (their `out_of_reach` lists in signoff/mimic_pump.toml). The
+run ends SIGNOFF OPEN, and `signoff run signoff/mp_core.toml` ends SIGNOFF PASS. @CITIME@ The
+design failures met so far, with cause and fix, and the records of each attempt are in
+`doc/failures.md`, and every review finding is listed with the run that covers it in
+`doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
 
 ## Departures from the plan
 
@@ -128,8 +131,9 @@ The project needs the `signoff` command, which judges every row of the specifica
 corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
-Run the main job, which builds the netlists and runs every bench once on the whole macro at
-typical, without mismatch samples, printing the table of results:
+Run the main job, which builds the netlists (the first time, this includes the PFD's run through
+the stock flow, about a minute, for its routed wiring) and runs every bench once on the whole
+macro at typical, without mismatch samples, printing the table of results:
 
     make table
 
@@ -144,9 +148,49 @@ Run the tests of the measurement code:
 
 `make sim BENCH=spo CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
 sign-off (all four corners, both ranges, the Monte Carlo rows). CI (`.ci/run`) installs the Python
-packages, builds everything from source (netlists, the PFD's SPICE and the core's GDS), runs the
-tests and then `signoff run` on every configuration in signoff/: `signoff/mimic_pump.toml` (the
-macro, on the extracted core) and `signoff/mp_core.toml` (the drawn core alone).
+packages, runs the PFD through the stock flow (`make flow`), builds everything else from source
+(netlists, the PFD's SPICE with its routed wiring, the core's GDS), runs the tests and then
+`signoff run` on every configuration in signoff/: `signoff/mimic_pump.toml` (the macro, on the
+extracted core) and `signoff/mp_core.toml` (the drawn core alone).
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project, whose first lines say that it is a
+deliberate test bug, and each must turn a passing row into a failing one.
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (not settled within the 6 us run at any point) |
+| tests/faults/fault_circuit_model.patch | mp_ubuf's mirror output device one finger short, so X sits off VCTRL; the model bench sees it as injected charge (tt, 25 uA: -0.67 fC against +0.03 fC) | spo (+24.5 to +34.0 ps at every corner and range) |
+| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs) |
+| tests/faults/fault_layout.patch (signoff/mp_core.toml) | slice 1's enable track bridged to RANGE | LVS of mp_core |
+
+## PFD and its flow
+
+rtl/mp_pfd.sv is a netlist of the kit's standard cells. The bench pfd_tb (`make pfd-tb`) runs it
+in Icarus with the kit's cell models (no timing) beside model/mp_pfd_model.sv, a behavioural
+tri-state PFD, and compares UP, UPB, DN and DNB, with their edge counts, after every input edge
+over skews of both signs, equal edges, missing REF and FB edges, a frequency step and a reset
+with the clocks running. Its reset test starts from unknown flip-flops and counts unknown outputs
+after RESET_B. `make flow` runs flow/run.sh: the stock ORFS flow (`make -f $FLOW_HOME/Makefile`)
+with CORNERS = slow fast and a 5 % derate in flow/mp_pfd.sdc, every cell and signal net marked
+don't-touch after synthesis, the clock nets kept out of the tree, then OpenSTA at each corner on
+the routed database with extracted parasitics (slow with R and C scaled by 1.11, fast by 0.89), and
+a comparison of the routed database with the source netlist, which fails on any difference. The
+bench pfd_flow judges its figures: 0 route DRC errors, 0 antenna violations, 0 slew, capacitance
+and fanout violations, 0 netlist differences, setup slack 0.611 ns (slow) and hold slack 0.276 ns
+(fast); REF to UP minus FB to DN is -2.4 ps (slow) and -0.7 ps (fast). The flow takes about 46 s.
+
+## Real-number model
+
+model/mimic_pump.sv is a real-number SystemVerilog model of the macro (REF, FB, RESET_B and RANGE
+in, VCTRL out as a real). Its parameters come from a text file that the bench `model` writes at
+each corner and range from block simulations of the same netlists: the pump's currents over VCTRL
+from 0 V to VDD, the loop filter fitted to mp_lpf's admittance, the replica servo's time constant
+from its loop crossover, each pair's switching times at the steering gates of slice 1 at -10, 0
+and +10 ps of skew, and the charge at zero skew that the currents and widths leave out. The bench
+runs the spo search on the transistors and the same search on the model in Icarus, and prints
+model.spo_error_ps. doc/datasheet.md gives the model's figures and how to use it.
 
 Records run outside CI and write their result under build/records. Each runs on the schematic
 netlists, or with `CORE=extracted` on the drawn core's extracted netlist (the target first runs
@@ -159,15 +203,18 @@ netlists, or with `CORE=extracted` on the drawn core's extracted netlist (the ta
 | `make crossings-record` | each block's shortest bench at the supply, temperature and passive corners that the specification's ranges allow beyond its four corners | each figure against its row's limit (crossings.md) |
 | `make review-runs SEEDS=P,N` | spo with C_X doubled and halved and with other PFD drivers, acquire with the mismatch samples P and N | review_runs.md |
 | `make spo-split` | spo at tt with mismatch in one block at a time, six samples, schematic only | the spread by block |
+| `make model-records` | the model's parameters at CORNER (default tt) for both ranges from block simulations, then the model in a PLL with a linear VCO: lock from +100 ps, a 1 % REF step, a RANGE change, the reference spur from its ripple, and the offset over 0.30 to 0.50 V | build/records/model_CORNER/result.txt |
 
 The lock and drift records build their own deck from the kit's models for the corner and the same
 netlists as the benches (build/records/NAME/header.spice and cells.spice), and print the VCO
 gain, the number of cycles and the time step with their result. doc/design_review.rst gives the
 figures of the last run of each.
 
-Tools used as installed on the machine: ngspice 45, xschem, Yosys with read_slang, KLayout's
-Python module (in `$PYTHON_EXE`) for the layout script, Magic and Netgen through signoff, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (from PyPI).
+Tools used as installed on the machine: ngspice 45, xschem, Yosys with read_slang, Icarus
+Verilog 13, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout's Python module (in
+`$PYTHON_EXE`) for the layout script, Magic and Netgen through signoff, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (from PyPI; matplotlib only for
+`make datasheet-plots`).
 
 ## Files
 
@@ -176,10 +223,12 @@ SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (from PyPI).
 | cells/ | leaf cells, xschem schematics and symbols |
 | spice/ | hand-written SPICE of mp_core and mimic_pump |
 | rtl/ | the PFD netlist |
+| model/ | the real-number model of the macro and the PFD's behavioural model |
+| flow/ | the PFD's stock-flow script, its config, SDC, hooks, per-corner OpenSTA script and netlist comparison |
 | layout/ | layout/mp_core.py, the script that draws the core |
-| benches/ | ngspice decks; benches/frame.inc is the common bench frame |
-| mimic/ | measurement code (raw files, extractors), the command benches spo and ripple, and the records (lock, drift, crossings, review runs) |
-| scripts/ | the PFD's SPICE from its netlist, the layout picture, the offset split by block |
-| tests/ | pytest cases of the extractors and the record helpers; tests/cases holds the synthetic raw files and their generator; tests/faults the planted faults |
+| benches/ | ngspice decks (benches/frame.inc is the common bench frame), the PFD's Icarus testbench (benches/pfd_tb) and the model's testbenches (benches/model) |
+| mimic/ | measurement code (raw files, extractors), the command benches spo, ripple, model, pfd_tb and pfd_flow, and the records (lock, drift, crossings, review runs, model records) |
+| scripts/ | the PFD's SPICE from its netlist and SPEF, the layout picture, the datasheet curves, the offset split by block |
+| tests/ | pytest cases of the extractors, the record helpers, the model bench and records, and the PFD benches; tests/cases holds the synthetic raw files and their generator; tests/faults the planted faults |
 | signoff/ | the sign-off configurations (mimic_pump, mp_core), their locked limits and the pending list |
-| doc/ | the one documentation folder: design failures, the design review table and the layout picture |
+| doc/ | the one documentation folder: the datasheet and its curves, design failures, the design review table and the layout picture |

@@ -120,3 +120,6 @@ The first `make review-runs` on this design read +2.31 ps for the buf_4 and the 
 
 ## Slices with slow PFD edges: a dead zone (open)
 R9's review run with the PFD's four drivers as buf_1 (edges about doubled) failed the spo bench at ss_cold in the 25 uA range: the net charge per cycle did not rise between skews of -10 and +10 ps (slope -7.7 nA against the 25 uA range current; extracted core, `make review-runs SEEDS=6,25 CORE=extracted`). With buf_4 the offset was +2.66 ps against +2.31 ps with the drawn buf_2. Each slice regenerates its edges from UP or DN through a local gate and a cross-coupled NAND pair; with slow input edges the up and down chains likely no longer keep the small pulse-width difference, which is the dead zone that S3 guards. Not mended: the drawn PFD's buf_2 drivers do not show it, and the faster slice drivers named in the slope entry above are the next step for both.
+
+## mp_pfd routed: the 100 uA offset moved by +4 to +6 ps
+With the routed PFD's wiring (27 nets, 42.8 fF from the stock flow's SPEF) in its SPICE, the spo bench moved from -1.15 to +4.90 ps over the corners and ranges to -0.85 to +9.44 ps (signoff runs, extracted core). The 25 uA range moved by less than 1 ps and the 100 uA range by +4 to +6 ps (tt +5.94 ps, ss_cold +9.44 ps). At tt the model bench reads an injected charge of -0.63 fC per cycle in the 100 uA range against +0.03 fC at 25 uA, so the 100 uA offset is charge that the pulse widths and currents do not account for. No run without the wiring was made with the model bench, so the share of the change in each term is not known. The row still holds with 2.6 ps to spare at ss_cold, but spo_mismatch now has two samples out (+14.9 and +14.6 ps at 100 uA, against one at +13.3 ps before). The charge slope improved at the same time (spo_slope 15.6 to 43.9 %, against 22.9 to 70.8 %). The routing is the stock flow's, with every cell and net don't-touch, and was not changed to balance it.
