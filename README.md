@@ -88,8 +88,15 @@ both ranges. The worst value over corners and ranges is given with where it occu
 signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
 rows, because mp_bias, mp_ubuf, mp_lpf and the PFD have no layout; the runs' cells.spice holds
 the extracted mp_core. The two missed rows are the project's own and stand in `signoff/pending`
-with three recorded attempts each (their `out_of_reach` lists in signoff/mimic_pump.toml). The
-run ends SIGNOFF OPEN, and `signoff run signoff/mp_core.toml` ends SIGNOFF PASS. @CITIME@ The
+with their best figures and three recorded attempts each in `doc/failures.md`. The
+run ends SIGNOFF OPEN, and `signoff run signoff/mp_core.toml` ends SIGNOFF PASS. The same
+figures came from the sign-off inside `.ci/run` on a fresh clone of commit 74db00e with an empty
+HOME, exit 0. That CI run took 3473 s (57.9 min) with the machine to itself on 8 cores: the
+macro's spec stage 2343 s, its three faults 1062 s, and the flow, the build, the tests and the
+core's configuration the rest. This is over the 30 min aim (review finding R14). The
+transistor-level offset searches take most of the time: the spo, ripple and model benches and
+the twelve mismatch samples each run the two-pass search at 5 ps steps, and the model bench runs
+its own copy of the spo search, because benches share no results. The
 design failures met so far, with cause and fix, and the records of each attempt are in
 `doc/failures.md`, and every review finding is listed with the run that covers it in
 `doc/design_review.rst`. The datasheet is `doc/datasheet.md`.

@@ -60,7 +60,10 @@ Each row of the specification, with its limit and the worst value over the four 
 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ss_hot at 1.14 V and 85 C, ff_hot at 1.26 V and 85 C)
 and both ranges. The transistor rows simulate the drawn core as extracted (capacitance) with the
 other cells as schematic netlists and the PFD with its routed wiring. The figures come from
-`signoff run signoff/mimic_pump.toml -j 8` on this design (the model row from `signoff sim signoff/mimic_pump.toml model`, all corners, on the same netlists).
+the sign-off inside `.ci/run` on a fresh clone of commit 74db00e (`signoff run
+signoff/mimic_pump.toml`). A run of the same sign-off in the working tree gave the same values
+for every other row and the raw files for the curves below; its model row ran while the model was
+being edited, so that bench was run again there with `signoff sim` and gave the CI run's values.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
@@ -146,7 +149,7 @@ of the transistor netlist: the current tables from a DC sweep of the pump, the f
 fit of mp_lpf, the servo time from the replica loop's crossover, the delays from the steering
 gates of slice 1 at -10, 0 and +10 ps, and the injected charge at zero skew. It runs the spo
 bench's search on the transistors and the same search on the model, and prints the difference
-(`signoff sim signoff/mimic_pump.toml model`, every corner, extracted core, routed PFD):
+(the same sign-off, every corner, extracted core, routed PFD):
 
 | corner | range | transistors (ps) | model (ps) | difference (ps) | injected (fC) |
 |---|---|---|---|---|---|
