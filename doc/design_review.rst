@@ -215,7 +215,8 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        once.
      - ``.ci/run`` on a fresh clone of commit 74db00e with an empty HOME, the machine to itself on
        8 cores: 3473 s (57.9 min), of which the macro's spec stage took 2343 s and its three
-       faults 1062 s. Over the 30 min aim, open. The four offset searches (spo, ripple, model and
+       faults 1062 s; of commit 1e3b776, 3859 s (64.3 min), spec 2595 s and faults 1192 s.
+       Over the 30 min aim, open. The four offset searches (spo, ripple, model and
        the twelve spo_mismatch samples, each two passes at 5 ps steps) and the model fault's spo
        runs take most of it; none of them was shortened, since each step, cycle count and
        settling test is set from the accuracy that its row needs.

@@ -93,7 +93,9 @@ run ends SIGNOFF OPEN, and `signoff run signoff/mp_core.toml` ends SIGNOFF PASS.
 figures came from the sign-off inside `.ci/run` on a fresh clone of commit 74db00e with an empty
 HOME, exit 0. That CI run took 3473 s (57.9 min) with the machine to itself on 8 cores: the
 macro's spec stage 2343 s, its three faults 1062 s, and the flow, the build, the tests and the
-core's configuration the rest. This is over the 30 min aim (review finding R14). The
+core's configuration the rest. The run of commit 1e3b776 (the sign-off configuration without
+the out_of_reach lists, and these notes) took 3859 s (64.3 min), spec stage 2595 s and faults
+1192 s, with the same figures. This is over the 30 min aim (review finding R14). The
 transistor-level offset searches take most of the time: the spo, ripple and model benches and
 the twelve mismatch samples each run the two-pass search at 5 ps steps, and the model bench runs
 its own copy of the spo search, because benches share no results. The

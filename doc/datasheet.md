@@ -49,7 +49,7 @@ The drawn core mp_core measures 436.8 x 118.3 um (51,646 um2).
 | supply VDD | 1.14 | 1.20 | 1.26 | V |
 | junction temperature | 0 | 27 | 85 | C |
 | REF and FB frequency | | 160 | | MHz |
-| REF and FB edges (10 to 90 %), as tested through 50 ohm | | 30 | | ps |
+| REF and FB edges (linear ramps), as tested through 50 ohm | | 30 | | ps |
 | IBIAS | | 10 | | uA |
 | VCTRL window for the specified figures | 0.30 | | 0.50 | V |
 | load on VCTRL (VCO input and wiring), as tested | | 130 | | fF |
@@ -92,7 +92,7 @@ being edited, so that bench was run again there with `signoff sim` and gave the 
 The charge slope near the crossing (own row spo_slope) is steeper than the range current. The
 slices' drive chains widen the difference of the two pulses by more than the input skew once the
 core's wiring is on, so the loop gain near lock is that much higher than the range current gives.
-This moves no offset and gives no dead zone. The row and the mismatch-sample row spo_mismatch are
+It gives no dead zone, and a steeper slope makes the offset from a given charge smaller, not larger. The row and the mismatch-sample row spo_mismatch are
 open after three recorded attempts (the failure notes give each).
 
 ## Curves
