@@ -124,6 +124,15 @@ def phase_margin(frequency, loop):
     return float(180.0 + np.degrees(at)), float(crossover)
 
 
+def reference_spur(values, cycles, period, kvco):
+    """Reference spur in dBc of a VCO of gain kvco (Hz/V) driven by a ripple sampled evenly over
+    whole cycles of the reference (narrow-band FM); returns the spur and the ripple's amplitude
+    at the reference frequency."""
+    values = np.asarray(values, dtype=float)
+    amplitude = 2 * np.abs(np.fft.rfft(values - values.mean())[cycles]) / values.size
+    return float(20 * np.log10(kvco * amplitude * period / 2)), float(amplitude)
+
+
 def peak_to_peak(t, v, start, stop):
     """Peak-to-peak value over a window."""
     _, values = _window(t, v, start, stop)

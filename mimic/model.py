@@ -10,7 +10,7 @@ from scipy.optimize import least_squares
 from . import measure, raw, sim
 from .bench import (FIRST_EDGE, PERIOD, BenchError, env, fail, figure, progress, range_100u,
                     run_dir)
-from .skew import START, charges, zero_skew
+from .skew import START, charges, plot_cycles, zero_skew
 
 POINTS = 25
 ZERO_SKEW = 0.0
@@ -141,7 +141,7 @@ def edges(plot, probes):
     two gates cross.
     """
     t = plot.scale
-    cycles = int(round((t[-1] - FIRST_EDGE - PERIOD / 2 - 0.3e-9) / PERIOD))
+    cycles = plot_cycles(plot)
     vdd = float(np.max(plot[probes["ref"]]))
     up = plot[probes["gup"]] - plot[probes["gub"]]
     dn = plot[probes["gdn"]] - plot[probes["gdb"]]
@@ -166,7 +166,7 @@ def edge_charges(plot, times):
     middle = (up_on + dn_on + up_off + dn_off) / 4
     t = plot.scale
     current = plot["ipump"]
-    cycles = int(round((t[-1] - FIRST_EDGE - PERIOD / 2 - 0.3e-9) / PERIOD))
+    cycles = plot_cycles(plot)
     turn_on, turn_off = [], []
     for k in (cycles - 2, cycles - 1):
         centre = middle - (cycles - 1 - k) * PERIOD
@@ -221,10 +221,11 @@ def write_params(path, sel, tables, lpf, tau, timing_values, injected=(0.0, 0.0)
         handle.write("\n".join(lines) + "\n")
 
 
-def compile_model():
-    folder = run_dir()
-    image = os.path.join(folder, "spo_tb.vvp")
-    sources = [os.path.abspath(path) for path in MODEL_SOURCES]
+def compile_model(folder=None, testbench=MODEL_SOURCES[1]):
+    """The model and one of its testbenches, compiled into the run folder."""
+    name = os.path.basename(testbench).replace(".sv", ".vvp")
+    image = os.path.join(folder or run_dir(), name)
+    sources = [os.path.abspath(path) for path in (MODEL_SOURCES[0], testbench)]
     result = subprocess.run(["iverilog", "-g2012", "-o", image, *sources],
                             capture_output=True, text=True, check=False)
     if result.returncode != 0:

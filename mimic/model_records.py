@@ -1,7 +1,6 @@
 """Long records on the real-number model: lock and frequency step, reference spur, offset over the window"""
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -64,15 +63,6 @@ def merged(corner, parts):
     return path, params
 
 
-def compile_lock(path):
-    image = os.path.join(path, "lock_tb.vvp")
-    sources = [os.path.abspath(name) for name in ("model/mimic_pump.sv", "benches/model/lock_tb.sv")]
-    result = subprocess.run(["iverilog", "-g2012", "-o", image, *sources], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    return image
-
-
 def run_lock(image, params, sel):
     command = ["vvp", "-n", image, f"+params={os.path.abspath(params)}", f"+kvco={lock.KVCO}",
                f"+center={lock.CENTER}", f"+start_skew={lock.START_SKEW * 1e12}",
@@ -104,14 +94,13 @@ def settle(skew, first, last):
 
 
 def spur_dbc(trace):
-    """Reference spur from the control node's ripple at the reference frequency (narrow-band FM)."""
+    """Reference spur, its ripple amplitude at 160 MHz and the ripple's peak to peak over the
+    last TRACE_CYCLES of the trace."""
     t, v = trace[:, 0], trace[:, 1]
-    span = TRACE_CYCLES * PERIOD
-    grid = np.linspace(t[-1] - span, t[-1], 4096, endpoint=False)
+    grid = np.linspace(t[-1] - TRACE_CYCLES * PERIOD, t[-1], 4096, endpoint=False)
     values = np.interp(grid, t, v)
-    amplitude = 2 * np.abs(np.fft.rfft(values - values.mean())[TRACE_CYCLES]) / grid.size
-    beta = lock.KVCO * amplitude * PERIOD
-    return 20 * math.log10(beta / 2), amplitude, np.ptp(values)
+    spur, amplitude = measure.reference_spur(values, TRACE_CYCLES, PERIOD, lock.KVCO)
+    return spur, amplitude, np.ptp(values)
 
 
 def tables(params, sel):
@@ -146,7 +135,7 @@ def outside(params, sel):
 
 
 def records(corner, sel, params, path):
-    image = compile_lock(path)
+    image = model.compile_model(path, "benches/model/lock_tb.sv")
     refs, fbs, trace = run_lock(image, params, sel)
     # the run may stop between a REF edge and its FB edge
     refs = refs[refs[:, 0] <= fbs[-1] + PERIOD / 2]

@@ -6,6 +6,7 @@ from . import measure, raw, sim
 from .bench import FIRST_EDGE, PERIOD, BenchError, progress, range_current, run_dir
 
 START = 0.40
+TAIL = 0.3e-9
 CYCLES = (6, 10)
 SPAN = 10e-12
 SETTLED = 0.02e-15
@@ -30,7 +31,7 @@ def frame(extra=""):
 
 def loaded_deck(skews, tag, cycles, probes=()):
     """One transient per skew with VCTRL free on its loads, started at 0.40 V."""
-    stop = FIRST_EDGE + PERIOD / 2 + cycles * PERIOD + 0.3e-9
+    stop = FIRST_EDGE + PERIOD / 2 + cycles * PERIOD + TAIL
     extra = "".join(f" {probe}" for probe in probes)
     runs = []
     for index, skew in enumerate(skews):
@@ -39,6 +40,11 @@ def loaded_deck(skews, tag, cycles, probes=()):
                     f"write {tag}_{index}.raw {PROBES}{extra}")
     body = frame(f".save {SAVES}{extra}\n.control\n" + "\n".join(runs) + "\n.endc")
     return sim.deck(f"mimic-pump {tag}: charge per cycle over skew", body)
+
+
+def plot_cycles(plot):
+    """Whole cycles of a run written by loaded_deck, from its length."""
+    return int(round((plot.scale[-1] - FIRST_EDGE - PERIOD / 2 - TAIL) / PERIOD))
 
 
 def cycle_charges(plot, cycles):

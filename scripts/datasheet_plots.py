@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from mimic import raw, skew  # noqa: E402
+from mimic import measure, raw, skew  # noqa: E402
 from mimic.bench import FIRST_EDGE, PERIOD  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -116,14 +116,6 @@ def loops(run, out):
     save(figure, os.path.join(out, "datasheet_loops.png"))
 
 
-def spur(t, v, start, cycles=2, kvco=500e6):
-    """Reference spur of a VCO with gain kvco driven by this ripple (narrow-band FM)."""
-    grid = np.linspace(start, start + cycles * PERIOD, 1024 * cycles, endpoint=False)
-    values = np.interp(grid, t, v)
-    amplitude = 2 * np.abs(np.fft.rfft(values - values.mean())[cycles]) / grid.size
-    return 20 * np.log10(kvco * amplitude * PERIOD / 2), amplitude
-
-
 def ripple(run, out):
     figure, axis = plt.subplots(figsize=(4.6, 3.2))
     for corner in CORNERS:
@@ -131,7 +123,8 @@ def ripple(run, out):
         t, v = plot.scale, np.real(plot["v(vctrl)"])
         start = FIRST_EDGE + 3 * PERIOD - PERIOD / 4
         inside = (t >= start) & (t <= start + PERIOD)
-        level, amplitude = spur(t, v, FIRST_EDGE + 3.4 * PERIOD)
+        grid = np.linspace(FIRST_EDGE + 3.4 * PERIOD, FIRST_EDGE + 5.4 * PERIOD, 2048, endpoint=False)
+        level, amplitude = measure.reference_spur(np.interp(grid, t, v), 2, PERIOD, 500e6)
         print(f"{corner}: ripple {np.ptp(v[inside]) * 1e3:.2f} mV peak to peak, {amplitude * 1e6:.1f} uV "
               f"at 160 MHz, reference spur {level:.1f} dBc at 500 MHz/V")
         axis.plot((t[inside] - start) * 1e9, (v[inside] - v[inside].mean()) * 1e3, label=corner)
