@@ -50,6 +50,41 @@ def zero_crossing(skews, charges):
     return float(-intercept / slope), float(slope)
 
 
+def _rising_pairs(skews, charges):
+    """Indices of neighbouring points, in skew order, across which charge rises through zero."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.size < 2 or skews.size != charges.size:
+        raise MeasureError("need two or more skews with one charge each")
+    if np.unique(skews).size != skews.size:
+        raise MeasureError("skews must differ")
+    order = np.argsort(skews)
+    return [(int(a), int(b)) for a, b in zip(order[:-1], order[1:])
+            if charges[a] <= 0.0 <= charges[b] and charges[a] < charges[b]]
+
+
+def brackets(skews, charges):
+    """Whether two neighbouring points straddle zero charge with the charge rising."""
+    return bool(_rising_pairs(skews, charges))
+
+
+def bracketed_crossing(skews, charges):
+    """Zero crossing interpolated between the two neighbouring points that straddle it.
+
+    Returns the skew and the indices (low, high) of that pair in the order given. Fails where no
+    pair straddles zero with the charge rising, or where more than one does.
+    """
+    pairs = _rising_pairs(skews, charges)
+    if not pairs:
+        raise MeasureError("no two points straddle zero charge with the charge rising")
+    if len(pairs) > 1:
+        raise MeasureError(f"{len(pairs)} pairs of points straddle zero charge: the charge is not monotonic")
+    low, high = pairs[0]
+    s0, s1 = float(skews[low]), float(skews[high])
+    q0, q1 = float(charges[low]), float(charges[high])
+    return s0 - q0 * (s1 - s0) / (q1 - q0), (low, high)
+
+
 def gain_error_pct(charge_plus, charge_minus, skew, current):
     """Error of charge per unit skew against the range current, from skews +s and -s."""
     if skew <= 0 or current <= 0:

@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from . import lock, measure, model, raw, record
+from . import blocks, lock, measure, model, raw, record
 from .bench import PERIOD, BenchError, fail
 from .skew import charges
 
@@ -33,23 +33,20 @@ def use_folder(path, point, corner, sel):
 
 
 def extract(corner, sel):
-    """Parameters of one range from block simulations, with the charge over skew of both."""
+    """Parameters of one range from the block benches, with the charge over skew of the
+    transistors and of the model."""
     point = record.corner(corner)
     path = record.folder(f"model_{corner}_r{sel}", point, sel)
     use_folder(path, point, corner, sel)
-    probes = model.gate_probes()
-    saved = tuple(probes.values())
 
-    # Far from zero skew VCTRL moves too fast for the charge per cycle to settle, so the
-    # timing runs are not held to it; the zero-skew charge is.
-    values, plots = charges(list(RECORD_SKEWS), "timing", settled=False, probes=saved)
-    runs = [(skew, model.edges(plot, probes)) for skew, plot in zip(RECORD_SKEWS, plots)]
-    zero, zero_plots = charges([0.0], "zero", probes=saved)
-    split = model.edge_charges(zero_plots[0], model.edges(zero_plots[0], probes))
-    image, params, main = model.build_params(sel, model.timing(runs), float(zero[0]), split)
+    # Far from zero skew VCTRL moves too fast for the charge per cycle to settle, so these runs
+    # are compared after six cycles, not held to the settling test.
+    values, _ = charges(list(RECORD_SKEWS), "timing", settled=False)
+    params, _ = blocks.build(sel)
+    image = model.compile_model()
     modelled = [model.model_charge(image, params, skew, sel, cycles=6, settled=False)
                 for skew in RECORD_SKEWS]
-    return params, list(values), modelled, main
+    return params, list(values), modelled
 
 
 def merged(corner, parts):
@@ -114,7 +111,7 @@ def tables(params, sel):
             elif words and words[0] in ("up", "dn") and int(words[1]) == sel:
                 values[words[0]][int(words[2])] = float(words[3])
     count = len(values["up"])
-    if values["vdd"] is None or count != model.POINTS or len(values["dn"]) != count:
+    if values["vdd"] is None or count != blocks.POINTS or len(values["dn"]) != count:
         raise BenchError(f"{params} holds no whole current tables for range {sel}")
     volts = np.linspace(0, values["vdd"], count)
     up = np.array([values["up"][k] for k in range(count)])
@@ -148,7 +145,7 @@ def records(corner, sel, params, path):
     spur, amplitude, vpp = spur_dbc(trace)
     os.environ["SIGNOFF_DIR"] = os.path.abspath(path)
     window_image = model.compile_model()
-    offsets = [model.model_offset(window_image, params, sel, 10e-12, start=volts) for volts in WINDOW_POINTS]
+    offsets = [model.model_offset(window_image, params, sel, start=volts) for volts in WINDOW_POINTS]
     return [
         f"range_100u={sel}: locked at {locked * 1e12:+.3f} ps (within {LOCKED_PS:.0f} ps from cycle "
         f"{lock_cycle}), VCTRL {refs[LOCK_CYCLES - 1, 1]:.4f} V",
@@ -181,12 +178,11 @@ def main(argv):
         with ProcessPoolExecutor(max_workers=2) as pool:
             parts = list(pool.map(extract, [args.corner] * 2, [0, 1]))
         path, params = merged(args.corner, [part[0] for part in parts])
-        for sel, (_, transistor, modelled, main) in enumerate(parts):
+        for sel, (_, transistor, modelled) in enumerate(parts):
             pairs = ", ".join(f"{skew * 1e12:+.0f} ps {a * 1e15:+.3f}/{b * 1e15:+.3f}"
                               for skew, a, b in zip(RECORD_SKEWS, transistor, modelled))
             lines.append(f"range_100u={sel}: charge per cycle after 6 cycles from 0.40 V, transistors/model "
                          f"in fC: {pairs}")
-            lines.append(f"range_100u={sel}: " + ", ".join(f"{k} {v:.4g}" for k, v in main.items()))
         for sel in (0, 1):
             lines += records(args.corner, sel, params, path)
     except (raw.RawError, measure.MeasureError, BenchError, OSError) as error:

@@ -64,7 +64,10 @@ def _read_plot(blob, position, path):
         position = end + 1
         key = line.split(":", 1)[0].strip().lower()
         if key == "variables":
-            count = int(header.get("no. variables", "0"))
+            try:
+                count = int(header["no. variables"])
+            except (KeyError, ValueError) as error:
+                raise RawError(f"{path}: no readable variable count before the variable list") from error
             for _ in range(count):
                 end = blob.find(b"\n", position)
                 if end < 0:

@@ -9,7 +9,7 @@ CYCLES = 6
 
 def main():
     try:
-        crossing, _, _ = zero_skew()
+        crossing, _, _ = zero_skew(centred=False)
         progress(f"zero-charge skew {crossing * 1e12:+.2f} ps")
         stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
         body = frame(f".save v(vctrl)\n.control\n"

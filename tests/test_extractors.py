@@ -57,10 +57,14 @@ def test_zero_crossing_swapped_edges_fail():
 
 
 def test_zero_crossing_order_of_points():
-    skews, charges = spo_charges("plus")
-    forward = measure.zero_crossing(skews, charges)
-    backward = measure.zero_crossing(skews[::-1], charges[::-1])
-    assert forward == pytest.approx(backward)
+    # three points off a straight line: the fit through all of them crosses at -3.33 ps in
+    # either order, where a line through the first two given would not
+    skews = [-30e-12, -10e-12, 10e-12]
+    charges = [-500e-18, -50e-18, 200e-18]
+    for order in (slice(None), slice(None, None, -1)):
+        crossing, slope = measure.zero_crossing(skews[order], charges[order])
+        assert crossing == pytest.approx(-10e-12 / 3, abs=1e-16)
+        assert slope == pytest.approx(17.5e-6, rel=1e-9)
 
 
 # gain from opposite skews (the function bench)
@@ -165,7 +169,7 @@ def test_first_crossing_interpolates():
 
 
 # raw files that must fail
-@pytest.mark.parametrize("name", ["truncated_binary.raw", "truncated_ascii.raw"])
+@pytest.mark.parametrize("name", ["truncated_binary.raw", "truncated_ascii.raw", "garbled_header.raw"])
 def test_truncated_raw_fails(name):
     with pytest.raises(raw.RawError):
         raw.read(os.path.join(CASES, name))

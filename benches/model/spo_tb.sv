@@ -1,7 +1,9 @@
 // Model testbench: net charge per cycle at one skew
 `timescale 1ps / 1fs
 
-module spo_tb;
+module spo_tb #(
+    parameter bit HOLD = 1'b0
+);
   localparam real PERIOD = 6250.0;
   localparam real FIRST_EDGE = 3000.0;
 
@@ -11,7 +13,7 @@ module spo_tb;
   real vctrl;
   real last;
 
-  mimic_pump #(.C_LOAD(130e-15)) dut (
+  mimic_pump #(.C_LOAD(130e-15), .HOLD(HOLD)) dut (
       .REF(ref_clock), .FB(fb_clock), .RESET_B(reset_b), .RANGE(range_pin), .VCTRL(vctrl));
 
   // read the run's settings
@@ -43,15 +45,18 @@ module spo_tb;
     end
   end
 
-  // charge of each whole cycle, counted from mid-cycle
+  // charge and VCTRL's peak-to-peak of each whole cycle, counted from mid-cycle
   initial begin
     #(FIRST_EDGE + PERIOD / 2);
     dut.advance();
     last = dut.charge;
     for (int k = 0; k < cycles; k++) begin
+      dut.v_low = dut.v;
+      dut.v_high = dut.v;
       #(PERIOD);
       dut.advance();
-      $display("cycle %0d charge %.6e vctrl %.6f", k, dut.charge - last, vctrl);
+      $display("cycle %0d charge %.6e vctrl %.6f ripple %.6e", k, dut.charge - last, vctrl,
+               dut.v_high - dut.v_low);
       last = dut.charge;
     end
     $display("done");

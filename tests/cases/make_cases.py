@@ -128,9 +128,20 @@ def truncated_cases():
         handle.write("\n".join(lines[:-9]) + "\n")
 
 
+def garbled_case():
+    # complete, but its variable count is a word
+    t = np.linspace(0, 1e-9, 20)
+    write_ascii("garbled_header.raw", ["time", "v(out)"], [t, np.sin(t * 1e10)])
+    with open("garbled_header.raw") as handle:
+        text = handle.read()
+    with open("garbled_header.raw", "w") as handle:
+        handle.write(text.replace("No. Variables: 2", "No. Variables: two"))
+
+
 if __name__ == "__main__":
     spo_cases()
     mismatch_cases()
     function_cases()
     loop_case()
     truncated_cases()
+    garbled_case()
