@@ -1,4 +1,4 @@
-mimic-pump unity-gain buffer loop gain and phase margin
+mimic-pump unity-gain buffer loop gain and phase margin in the macro
 .param rsel={range_100u}
 
 * supply, reference current and range pin
@@ -7,9 +7,14 @@ ibias vdd ibias 10u
 vrange range_src 0 {rsel*vdd}
 rrange range_src range 1k
 
+* the macro's analog blocks, wired as in mimic_pump
 xbias vdd 0 ibias vbn vbnc vbp vbpc mp_bias
 xcore vdd 0 vbn vbnc vbp vbpc range reset_b up upb dn dnb vctrl x vgp vgp rep mp_core
-xbuf vdd 0 vbp vctrl inm x mp_ubuf
+xbuf vdd 0 vbp vctrl x bufout mp_ubuf
+xlpf vctrl 0 mp_lpf
+
+* VCO fine-tune input
+cvco vctrl 0 130f
 
 * idle steering: both main sources on X
 vreset reset_b 0 {vdd}
@@ -17,27 +22,48 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-vhold vctrl 0 0.4
 
-* loop break between X and the inverting input, zero DC in both injections
-vinj inm x dc 0 ac 1
-iinj 0 inm dc 0 ac 0
+* VCTRL's DC level
+* 1 Gohm is over ten times the filter's impedance at the lowest swept frequency, so VCTRL
+* floats on its filter in the AC runs. The core leaks up to a few nA into VCTRL when hot,
+* which would lift it by tens of mV here, so the control block trims vset for that leak.
+vset vset 0 0.4
+rset vset vctrl 1g
+
+* loop break at the buffer's output pin, zero DC in both injections
+* The break is not at INM: X also reaches INP through C12, R1 and the filter, and with that
+* path left closed around the buffer the return ratio at INM starts at 180 deg.
+vinj x bufout dc 0 ac 1
+iinj 0 x dc 0 ac 0
 
 .control
-op
-let x_minus_vctrl_mv = 1000 * (v(x) - v(vctrl))
-echo x_minus_vctrl_mv = $&x_minus_vctrl_mv
+foreach point 0.30 0.40 0.50
+  * find the vset that puts VCTRL at the point, from the leak with VCTRL held
+  alter vset dc = $point
+  alter rset resistance = 1e-3
+  op
+  let setting = $point - 1e9 * i(vset)
+  set setting = $&setting
+  alter rset resistance = 1e9
+  alter vset dc = $setting
+  op
+  let x_offset = 1000 * (v(x) - v(vctrl))
+  echo "# VCTRL $point V: operating point $&v(vctrl) V (vset $setting V), X - VCTRL $&x_offset mV"
 
-* voltage injection, then current injection
-ac dec 40 1e3 1e10
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 40 1e3 1e10
+  * voltage injection, then current injection
+  alter vinj ac = 1
+  alter iinj ac = 0
+  ac dec 40 1e3 1e10
+  set voltage_plot = $curplot
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 40 1e3 1e10
 
-* Middlebrook's double injection, exact with the real X load
-let tv = -ac1.v(x) / ac1.v(inm)
-let ti = i(vinj) / (1 - i(vinj))
-let loop = (tv * ti - 1) / (tv + ti + 2)
-write pm_buffer.raw loop
+  * Middlebrook's double injection, exact with the real X load
+  let tv = -{$voltage_plot}.v(bufout) / {$voltage_plot}.v(x)
+  let ti = i(vinj) / (1 - i(vinj))
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  write pm_buffer_{$point}.raw loop
+end
 .endc
 .end

@@ -124,6 +124,14 @@ def phase_margin(frequency, loop):
     return float(180.0 + np.degrees(at)), float(crossover)
 
 
+def lowest_margin(points):
+    """The (point, margin, crossover) with the lowest margin; the first of equal ones."""
+    points = list(points)
+    if not points:
+        raise MeasureError("no loop gain to judge")
+    return min(points, key=lambda entry: entry[1])
+
+
 def reference_spur(values, cycles, period, kvco):
     """Reference spur in dBc of a VCO of gain kvco (Hz/V) driven by a ripple sampled evenly over
     whole cycles of the reference (narrow-band FM); returns the spur and the ripple's amplitude

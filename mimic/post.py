@@ -98,20 +98,26 @@ def noise():
 
 
 def _loop(bench, crossover_name):
-    """Phase margin and crossover of a loop gain written by an AC deck."""
-    plot = raw.plot(_path(f"{bench}.raw"))
-    margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
+    """Lowest phase margin over the window and its crossover, from one loop gain per point."""
+    points = []
+    for point in WINDOW:
+        plot = raw.plot(_path(f"{bench}_{point:.2f}.raw"))
+        margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
+        progress(f"VCTRL {point:.2f} V: margin {margin:.2f} deg, crossover {crossover * 1e-6:.2f} MHz")
+        points.append((point, margin, crossover))
+    point, margin, crossover = measure.lowest_margin(points)
+    progress(f"lowest margin at VCTRL {point:.2f} V")
     figure("pm_deg", margin)
     figure(crossover_name, crossover * 1e-6)
 
 
 def pm_replica():
-    """Replica loop: margin and crossover."""
+    """Replica loop: lowest margin over the window and its crossover."""
     _loop("pm_replica", "fc_mhz")
 
 
 def pm_buffer():
-    """Buffer loop: margin and unity-gain frequency."""
+    """Buffer loop in the macro: lowest margin over the window and its crossover."""
     _loop("pm_buffer", "gbw_mhz")
 
 

@@ -21,6 +21,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RANGES = {0: "25 uA", 1: "100 uA"}
 SIZE = (7.0, 3.2)
 DPI = 90
+LOOP_POINT = 0.40
 
 
 def folder(run, bench, corner, sel):
@@ -99,13 +100,15 @@ def loops(run, out):
     for column, bench in enumerate(("pm_replica", "pm_buffer")):
         for corner in CORNERS:
             for sel in RANGES:
-                plot = raw.plot(os.path.join(folder(run, bench, corner, sel), f"{bench}.raw"))
+                path = os.path.join(folder(run, bench, corner, sel), f"{bench}_{LOOP_POINT:.2f}.raw")
+                plot = raw.plot(path)
                 frequency, loop = np.real(plot.scale), np.asarray(plot["loop"])
                 style = "-" if sel else ":"
                 label = f"{corner}, {RANGES[sel]}"
                 axes[0, column].semilogx(frequency, 20 * np.log10(np.abs(loop)), style, label=label)
                 axes[1, column].semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), style)
-        axes[0, column].set_title("replica loop" if bench == "pm_replica" else "buffer loop")
+        title = "replica loop" if bench == "pm_replica" else "buffer loop"
+        axes[0, column].set_title(f"{title}, VCTRL {LOOP_POINT:.2f} V")
         axes[0, column].axhline(0, color="grey", lw=0.5)
         axes[1, column].set_xlabel("frequency (Hz)")
         for row in (0, 1):

@@ -142,6 +142,26 @@ def test_phase_margin_no_crossing_fails():
         measure.phase_margin(f, 100 * np.ones_like(f, dtype=complex))
 
 
+@pytest.mark.parametrize("margins", [(71.5, 64.2, 68.0), (68.0, 64.2, 71.5)])
+def test_lowest_margin_in_either_order(margins):
+    points = [(point, margin, 1e6 * margin) for point, margin in zip((0.30, 0.40, 0.50), margins)]
+    assert measure.lowest_margin(points) == (0.40, 64.2, 64.2e6)
+    assert measure.lowest_margin(reversed(points)) == (0.40, 64.2, 64.2e6)
+
+
+@pytest.mark.parametrize("margins", [(58.0, 73.0), (73.0, 58.0)])
+def test_lowest_margin_of_two_points_keeps_its_crossover(margins):
+    points = [(0.30, margins[0], 20e6), (0.50, margins[1], 30e6)]
+    point, margin, crossover = measure.lowest_margin(points)
+    assert margin == 58.0
+    assert (point, crossover) == ((0.30, 20e6) if margins[0] < margins[1] else (0.50, 30e6))
+
+
+def test_lowest_margin_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_margin([])
+
+
 # ripple, start-up and acquisition
 def test_peak_to_peak_of_sine():
     t = np.linspace(0, 20e-9, 2001)
