@@ -54,14 +54,16 @@ layout-png: build/gds/mp_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/mp_core.gds doc/mp_core_layout.png
 
 # one bench at one corner while designing: make sim BENCH=spo CORNER=tt
-sim: netlist
+sim: netlist gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# whole macro at typical without mismatch samples: every bench once, side by side, one table
+# whole macro at typical without mismatch samples: every bench once, side by side, one table;
+# BENCHES=power runs one bench, the longest start first
 JOBS ?= $(shell nproc)
-TABLE_ORDER := acquire spo ripple model $(filter-out acquire spo ripple model,$(BENCHES))
+LONGEST := acquire model spo function ripple
+TABLE_ORDER := $(filter $(LONGEST),$(BENCHES)) $(filter-out $(LONGEST),$(BENCHES))
 
-table: netlist
+table: netlist gds
 	@rm -rf build/table && mkdir -p build/table && date +%s > build/table/start
 	@echo "running $(words $(TABLE_ORDER)) benches at $(CORNER), $(JOBS) at a time"
 	@$(MAKE) --no-print-directory -k -j $(JOBS) $(TABLE_ORDER:%=build/table/%.md); status=$$?; \
@@ -91,7 +93,7 @@ build/table/%.md:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist gds
 	signoff run $(CONFIG)
 
 # records outside CI, written under build/records

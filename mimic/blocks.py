@@ -425,7 +425,7 @@ def held_values(network, tables):
     down = float(np.interp(START, grid(), tables["dn"] - tables["idle"]))
     idle = float(np.interp(START, grid(), tables["idle"]))
 
-    times, sampled, raw_sn, raw_x, charges = {}, {}, {}, {}, {}
+    times, sampled, raw_sn, raw_x, charges, apart = {}, {}, {}, {}, {}, {}
     for k in (ZERO, EARLY, LATE, ABOVE, BELOW):
         times[k] = cycle_times(plot, gates, k)
         ref, fb, up_on, up_off, dn_on, dn_off = times[k]
@@ -437,21 +437,21 @@ def held_values(network, tables):
         ideal_sn = idle + up * up_share + down * dn_share
         ideal_x = up * (1 - up_share) + down * (1 - dn_share)
         sampled[k] = (raw_sn[k] - ideal_sn, raw_x[k] - ideal_x)
+        apart[k] = np.interp(start + np.arange(WAVE_POINTS) * WAVE_STEP, t, plot["v(x)"] - plot["v(xcore.sn)"])
         charges[k] = float(np.sum(raw_sn[k]) * WAVE_STEP)
         progress(f"held cycle {k}: skew {(fb - ref) * 1e12:+.2f} ps, X - OUT "
                  f"{(np.interp(ref, t, plot['v(x)']) - START) * 1e3:+.3f} mV, switch charge into SN "
                  f"{charges[k] * 1e15:+.4f} fC, beyond the steady currents "
                  f"{np.sum(sampled[k][0]) * WAVE_STEP * 1e15:+.4f} fC")
 
-    # change of the switch currents per volt of X above OUT, from the two offset cycles
-    apart = [float(np.interp(times[k][0], t, plot["v(x)"]) - START) for k in (ABOVE, BELOW)]
-    span = apart[0] - apart[1]
+    # change of the switch currents per volt of X above SN, from the two offset cycles
+    span = float(np.mean(apart[ABOVE] - apart[BELOW]))
     if abs(span) < 1e-3:
         raise BenchError(f"X's offsets span {span * 1e3:.3f} mV, not 2 mV")
     share_sn = (raw_sn[ABOVE] - raw_sn[BELOW]) / span
     share_x = (raw_x[ABOVE] - raw_x[BELOW]) / span
     middle = (charges[ABOVE] + charges[BELOW]) / 2
-    progress(f"X above OUT moves the switch charge into SN by {np.sum(share_sn) * WAVE_STEP * 1e15 * 1e-3:+.4f} fC "
+    progress(f"X above SN moves the switch charge into SN by {np.sum(share_sn) * WAVE_STEP * 1e15 * 1e-3:+.4f} fC "
              f"and into X by {np.sum(share_x) * WAVE_STEP * 1e15 * 1e-3:+.4f} fC per mV; the offset cycles' "
              f"mean differs from the zero cycle by {(middle - charges[ZERO]) * 1e15:+.4f} fC")
 
@@ -461,6 +461,7 @@ def held_values(network, tables):
             "excess_sn": [sampled[k][0] for k in (EARLY, ZERO, LATE)],
             "excess_x": [sampled[k][1] for k in (EARLY, ZERO, LATE)],
             "share_sn": share_sn, "share_x": share_x,
+            "held_apart": [apart[k] for k in (EARLY, ZERO, LATE)],
             "charges": [charges[k] for k in (EARLY, ZERO, LATE)]}
 
 
@@ -490,7 +491,7 @@ def write_params(path, sel, tables, lpf, network, buffer, tau, held):
     lines += [f"servo_tau {sel} {tau:.6e}", f"wave_step {sel} {WAVE_STEP * 1e12:.4f}",
               f"wave_start {sel} {WAVE_START * 1e12:.4f}", f"wave_points {sel} {WAVE_POINTS}"]
     lines += [f"wave_skew {sel} {j} {skew * 1e12:.4f}" for j, skew in enumerate(held["skews"])]
-    for name in ("excess_sn", "excess_x"):
+    for name in ("excess_sn", "excess_x", "held_apart"):
         for j, wave in enumerate(held[name]):
             lines.append(f"{name} {sel} {j} " + " ".join(f"{value:.5e}" for value in wave))
     for name in ("share_sn", "share_x"):

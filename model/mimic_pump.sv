@@ -46,8 +46,9 @@ module mimic_pump #(
   real wave_skew[0:2*WAVES-1];     // ps, skew of each table of switching currents, rising
   real excess_sn[0:2*WAVES*SAMPLES-1];  // A, into SN beyond the steady currents
   real excess_x[0:2*WAVES*SAMPLES-1];   // A, into X beyond the steady currents
-  real share_sn[0:2*SAMPLES-1];         // A/V, change of the SN current with X above VCTRL
+  real share_sn[0:2*SAMPLES-1];         // A/V, change of the SN current with X above SN
   real share_x[0:2*SAMPLES-1];          // A/V, the same into X
+  real held_apart[0:2*WAVES*SAMPLES-1]; // V, X above SN in the held block bench
   bit  loaded[0:1];
   int  seen[0:1];
   reg [8*256-1:0] file;
@@ -153,7 +154,7 @@ module mimic_pump #(
             $fatal(1, "model: bad wave_skew line");
           wave_skew[which*WAVES+index] = read_real(fd, name);
         end
-        "excess_sn", "excess_x": begin
+        "excess_sn", "excess_x", "held_apart": begin
           which = read_range(fd, name);
           count = wave_points[which];
           if (count < 2) $fatal(1, "model: %0s before wave_points", name);
@@ -162,7 +163,8 @@ module mimic_pump #(
           for (int k = 0; k < count; k++) begin
             value = read_real(fd, name);
             if (name == "excess_sn") excess_sn[(which*WAVES+index)*SAMPLES+k] = value;
-            else excess_x[(which*WAVES+index)*SAMPLES+k] = value;
+            else if (name == "excess_x") excess_x[(which*WAVES+index)*SAMPLES+k] = value;
+            else held_apart[(which*WAVES+index)*SAMPLES+k] = value;
           end
           seen[which]++;
         end
@@ -206,7 +208,7 @@ module mimic_pump #(
       if (loaded[k]) begin
         if (skew_points[k] < 1 || skew_points[k] > SKEWS || servo_tau[k] <= 0.0)
           $fatal(1, "model: range %0d has no off delays or no servo time", k);
-        if (seen[k] != 2 * WAVES + 2 || wave_step[k] <= 0.0)
+        if (seen[k] != 3 * WAVES + 2 || wave_step[k] <= 0.0)
           $fatal(1, "model: range %0d lacks switching currents", k);
         for (int j = 0; j < skew_points[k]; j++) begin
           if (j > 0 && off_skew[k*SKEWS+j] <= off_skew[k*SKEWS+j-1])
@@ -269,18 +271,19 @@ module mimic_pump #(
   endfunction
 
   // one sample of a cycle's waveform, between the two tables around the cycle's skew
-  function automatic real sample(input bit to_x, input int k);
-    int base;
-    real low, high;
-    base = sel * WAVES * SAMPLES;
-    if (to_x) begin
-      low = excess_x[base + wave_low*SAMPLES + k];
-      high = excess_x[base + (wave_low+1)*SAMPLES + k];
-    end else begin
-      low = excess_sn[base + wave_low*SAMPLES + k];
-      high = excess_sn[base + (wave_low+1)*SAMPLES + k];
-    end
-    return low + wave_fraction * (high - low);
+  localparam int INTO_SN = 0, INTO_X = 1, APART = 2;
+
+  function automatic real sample(input int kind, input int k);
+    int low, high;
+    real a, b;
+    low = (sel * WAVES + wave_low) * SAMPLES + k;
+    high = low + SAMPLES;
+    case (kind)
+      INTO_SN: begin a = excess_sn[low]; b = excess_sn[high]; end
+      INTO_X:  begin a = excess_x[low]; b = excess_x[high]; end
+      default: begin a = held_apart[low]; b = held_apart[high]; end
+    endcase
+    return a + wave_fraction * (b - a);
   endfunction
 
   // Network state equations over the time since the last update, with the pairs as they were.
@@ -288,7 +291,7 @@ module mimic_pump #(
   task automatic advance();
     realtime now_t;
     real step, seconds, up, down, idle, into_sn, into_x, to_out, to_zero, apart;
-    real position, fraction, excess_in_sn, excess_in_x, shared_sn, shared_x;
+    real position, fraction, excess_in_sn, excess_in_x, shared_sn, shared_x, held;
     real a, b, d, det, load_sn, load_x, dv_sn, dv_x, dv, c_node, i_buffer;
     int count, k;
     now_t = $realtime;
@@ -310,20 +313,22 @@ module mimic_pump #(
       into_x = (up_was ? 0.0 : up) + (dn_was ? 0.0 : down);
 
       // switching currents of the cycle being played, sampled at the middle of the step
-      excess_in_sn = 0.0; excess_in_x = 0.0; shared_sn = 0.0; shared_x = 0.0;
+      excess_in_sn = 0.0; excess_in_x = 0.0; shared_sn = 0.0; shared_x = 0.0; held = v_x - v_sn;
       if (playing) begin
         position = (t_last + (n + 0.5) * step - anchor - wave_start[sel]) / wave_step[sel];
         if (position >= wave_points[sel] - 1) playing = 0;
         else if (position >= 0.0) begin
           k = int'($floor(position));
           fraction = position - k;
-          excess_in_sn = sample(0, k) * (1.0 - fraction) + sample(0, k + 1) * fraction;
-          excess_in_x = sample(1, k) * (1.0 - fraction) + sample(1, k + 1) * fraction;
+          excess_in_sn = sample(INTO_SN, k) * (1.0 - fraction) + sample(INTO_SN, k + 1) * fraction;
+          excess_in_x = sample(INTO_X, k) * (1.0 - fraction) + sample(INTO_X, k + 1) * fraction;
+          held = sample(APART, k) * (1.0 - fraction) + sample(APART, k + 1) * fraction;
           shared_sn = share_sn[sel*SAMPLES+k] * (1.0 - fraction) + share_sn[sel*SAMPLES+k+1] * fraction;
           shared_x = share_x[sel*SAMPLES+k] * (1.0 - fraction) + share_x[sel*SAMPLES+k+1] * fraction;
         end
       end
-      apart = v_x - v;
+      // The held bench's own sharing is in its switching currents: share only the difference.
+      apart = (v_x - v_sn) - held;
       into_sn += excess_in_sn + shared_sn * apart;
       into_x += excess_in_x + shared_x * apart;
 

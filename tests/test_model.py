@@ -28,7 +28,7 @@ def write_params(path, monkeypatch, up=UNIT, down=UNIT, up_off=(600.0, 600.0, 61
     zeros = np.zeros(points)
     held = {"timing": (300e-12, 300e-12, table), "skews": [-10e-12, 0.0, 10e-12],
             "excess_sn": [zeros if excess is None else excess] * 3, "excess_x": [zeros] * 3,
-            "share_sn": zeros if share is None else share, "share_x": zeros}
+            "share_sn": zeros if share is None else share, "share_x": zeros, "held_apart": [zeros] * 3}
     blocks.write_params(str(path), 0, tables, (2000.0, 20e-12, 2e-12), network, buffer, 150e-9, held)
     return str(path)
 
@@ -74,8 +74,8 @@ def test_one_event_charge_moves_the_offset(tmp_path, monkeypatch, image):
     assert moved - base == pytest.approx(-4e-12, abs=0.02e-12)
 
 
-def test_charge_shared_with_x_above_vctrl(tmp_path, monkeypatch, image):
-    # the buffer's offset current holds X 1 mV above VCTRL; 0.1 mA/V over 200 ps into SN
+def test_charge_shared_with_x_above_sn(tmp_path, monkeypatch, image):
+    # the buffer's offset current holds X 1 mV above VCTRL and SN; 0.1 mA/V over 200 ps into SN
     share = np.zeros(blocks.WAVE_POINTS)
     share[200:300] = 1e-4
     params = write_params(tmp_path / "share.txt", monkeypatch, up_off=(600.0,) * 3, dn_off=(600.0,) * 3,
