@@ -131,14 +131,18 @@ write lpf.raw y
 
 def network_values():
     """R1, C12 and the capacitances of SN, OUT and X inside the core, from its admittances
-    with OUT and X driven in turn and the pump idle, up to 3 GHz."""
+    with OUT and X driven in turn and the pump idle, up to 50 GHz.
+
+    The source nodes of the pairs parked on X hang on X through the switches' on-resistance, a
+    branch of R and C whose time constant is how far they lag X.
+    """
     body = STATIC_FRAME.replace("xbuf vdd 0 vbp out x x mp_ubuf\n", "vx x 0 dc 0.4 ac 0\n").replace(
         "vhold out 0 0.4", "vhold out 0 dc 0.4 ac 0") + """.control
 alter vx ac = 1
-ac dec 20 1e6 3e9
+ac dec 20 1e6 5e10
 alter vx ac = 0
 alter vhold ac = 1
-ac dec 20 1e6 3e9
+ac dec 20 1e6 5e10
 let y_xx = -ac1.i(vx)
 let y_ox = -ac1.i(vhold)
 let y_oo = -i(vhold)
@@ -152,9 +156,9 @@ write network.raw y_xx y_ox y_oo
 
     # The sources parked on X add their output conductance there.
     def admittances(values):
-        r1, c12, c_sn, c_out, c_x, g_x = values
+        r1, c12, c_sn, c_out, c_x, g_x, r_source, c_source = values
         node = 1 / r1 + s * (c12 + c_sn)
-        y_xx = g_x + s * c_x + s * c12 * (1 - s * c12 / node)
+        y_xx = g_x + s * c_x + 1 / (r_source + 1 / (s * c_source)) + s * c12 * (1 - s * c12 / node)
         y_ox = -s * c12 / (r1 * node)
         y_oo = s * c_out + (1 / r1) * (1 - 1 / (r1 * node))
         return y_xx, y_ox, y_oo
@@ -163,13 +167,15 @@ write network.raw y_xx y_ox y_oo
         return np.concatenate([relative(model, data) for model, data in
                                zip(admittances(np.exp(log_values)), measured)])
 
-    values, worst = fit(residual, [220.0, 4e-12, 0.2e-12, 0.2e-12, 0.5e-12, 1e-6],
+    values, worst = fit(residual, [220.0, 4e-12, 0.2e-12, 0.1e-12, 0.2e-12, 3e-6, 50.0, 0.25e-12],
                         "the core's admittance at OUT and X", worst_allowed=0.10)
-    r1, c12, c_sn, c_out, c_x, g_x = values
+    r1, c12, c_sn, c_out, c_x, g_x, r_source, c_source = values
     progress(f"spike filter: R1 {r1:.1f} ohm, C12 {c12 * 1e12:.3f} pF; SN {c_sn * 1e15:.1f} fF, "
-             f"OUT {c_out * 1e15:.1f} fF and X {c_x * 1e15:.1f} fF to ground in the core, "
-             f"{g_x * 1e6:.2f} uS at X (worst error {worst * 100:.1f} %)")
-    return {"r_spike": r1, "c_spike": c12, "c_sn": c_sn, "c_out": c_out, "c_x_core": c_x}
+             f"OUT {c_out * 1e15:.1f} fF and X {c_x * 1e15:.1f} fF to ground in the core, {g_x * 1e6:.2f} uS "
+             f"at X, source nodes {c_source * 1e15:.1f} fF through {r_source:.1f} ohm "
+             f"({r_source * c_source * 1e12:.1f} ps; worst error {worst * 100:.1f} %)")
+    return {"r_spike": r1, "c_spike": c12, "c_sn": c_sn, "c_out": c_out, "c_x_core": c_x + c_source,
+            "source_lag": r_source * c_source}
 
 
 def rational_fit(s, values, numerator, denominator, iterations=20):
@@ -477,6 +483,7 @@ def write_params(path, sel, tables, lpf, network, buffer, tau, held):
              f"c_shunt {c_shunt:.6e}", f"r_spike {network['r_spike']:.6e}",
              f"c_spike {network['c_spike']:.6e}", f"c_sn {network['c_sn']:.6e}",
              f"c_out {network['c_out']:.6e}", f"c_x {network['c_x_core'] + buffer['c_buffer']:.6e}",
+             f"source_lag {network['source_lag']:.6e}",
              f"c_feed {buffer['c_feed']:.6e}", f"buffer_offset {buffer['offset']:.6e}",
              f"direct_out {buffer['out'][0]:.6e}", f"direct_drive {buffer['drive'][0]:.6e}",
              f"buffer_poles {len(buffer['poles'])}"]

@@ -27,7 +27,7 @@ module mimic_pump #(
   // SN and into X at three skews, with their change per volt of X above VCTRL.
   real vdd, r_zero, c_series, c_shunt;
   localparam int POLES = 4;
-  real r_spike, c_spike, c_sn, c_out, c_x, c_feed, buffer_offset, direct_out, direct_drive;
+  real r_spike, c_spike, c_sn, c_out, c_x, c_feed, buffer_offset, direct_out, direct_drive, source_lag;
   int  buffer_poles;
   real pole[0:POLES-1], residue_out[0:POLES-1], residue_drive[0:POLES-1];
   real up_table[0:2*POINTS-1];
@@ -54,7 +54,7 @@ module mimic_pump #(
   reg [8*256-1:0] file;
 
   // state
-  real v, v_sn, v_x, v_series, up_current, charge, v_low, v_high, v_rest, dv_last;
+  real v, v_sn, v_x, v_source, v_series, up_current, charge, v_low, v_high, v_rest, dv_last;
   real buffer_state[0:POLES-1];
   realtime t_last, anchor;
   bit  playing;
@@ -94,7 +94,7 @@ module mimic_pump #(
     end
     vdd = 0.0; r_zero = 0.0; c_series = 0.0; c_shunt = 0.0;
     r_spike = 0.0; c_spike = 0.0; c_sn = 0.0; c_out = 0.0; c_x = 0.0; c_feed = 0.0;
-    buffer_offset = 0.0; direct_out = 0.0; direct_drive = 0.0; buffer_poles = -1;
+    buffer_offset = 0.0; direct_out = 0.0; direct_drive = 0.0; buffer_poles = -1; source_lag = 0.0;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open %0s", path);
@@ -117,6 +117,7 @@ module mimic_pump #(
         "c_out":    c_out = read_real(fd, name);
         "c_x":      c_x = read_real(fd, name);
         "c_feed":   c_feed = read_real(fd, name);
+        "source_lag": source_lag = read_real(fd, name);
         "buffer_offset": buffer_offset = read_real(fd, name);
         "direct_out":   direct_out = read_real(fd, name);
         "direct_drive": direct_drive = read_real(fd, name);
@@ -202,7 +203,8 @@ module mimic_pump #(
     $fclose(fd);
     if (vdd <= 0.0 || r_zero <= 0.0 || c_series <= 0.0 || c_shunt <= 0.0)
       $fatal(1, "model: vdd, r_zero, c_series or c_shunt missing from %0s", file);
-    if (r_spike <= 0.0 || c_spike <= 0.0 || c_sn <= 0.0 || c_x <= 0.0 || c_out < 0.0 || buffer_poles < 0)
+    if (r_spike <= 0.0 || c_spike <= 0.0 || c_sn <= 0.0 || c_x <= 0.0 || c_out < 0.0 || buffer_poles < 0 ||
+        source_lag <= 0.0)
       $fatal(1, "model: spike filter or buffer values missing from %0s", file);
     for (int k = 0; k < 2; k++)
       if (loaded[k]) begin
@@ -227,7 +229,7 @@ module mimic_pump #(
     real start;
     start = V_START;
     if ($value$plusargs("vstart=%f", start)) ;
-    v = start; v_sn = start; v_x = start; v_series = start; v_rest = start; dv_last = 0.0;
+    v = start; v_sn = start; v_x = start; v_source = start; v_series = start; v_rest = start; dv_last = 0.0;
     for (int k = 0; k < POLES; k++) buffer_state[k] = 0.0;
     charge = 0.0; t_last = 0.0; v_low = start; v_high = start;
     playing = 0; anchor = 0.0; wave_low = 0; wave_fraction = 0.0;
@@ -245,6 +247,7 @@ module mimic_pump #(
       for (int p = 0; p < buffer_poles; p++) conductance -= residue_out[p] / pole[p];
       shift = buffer_offset / conductance;
       v_x = start + shift;
+      v_source = v_x;
       for (int p = 0; p < buffer_poles; p++) buffer_state[p] = residue_out[p] * shift / pole[p];
     end
   end
@@ -327,8 +330,11 @@ module mimic_pump #(
           shared_x = share_x[sel*SAMPLES+k] * (1.0 - fraction) + share_x[sel*SAMPLES+k+1] * fraction;
         end
       end
-      // The held bench's own sharing is in its switching currents: share only the difference.
-      apart = (v_x - v_sn) - held;
+      // The pairs share charge between SN and their source nodes, which follow X through the
+      // parked switches. The held bench's own sharing is in its switching currents, so only the
+      // difference is shared here.
+      v_source += (v_x - v_source) * (1.0 - $exp(-seconds / source_lag));
+      apart = (v_source - v_sn) - held;
       into_sn += excess_in_sn + shared_sn * apart;
       into_x += excess_in_x + shared_x * apart;
 

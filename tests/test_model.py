@@ -21,7 +21,8 @@ def write_params(path, monkeypatch, up=UNIT, down=UNIT, up_off=(600.0, 600.0, 61
     points = blocks.WAVE_POINTS
     tables = {"up": np.full(blocks.POINTS, up), "dn": np.full(blocks.POINTS, -down),
               "idle": np.zeros(blocks.POINTS)}
-    network = {"r_spike": 200.0, "c_spike": 4e-12, "c_sn": 0.15e-12, "c_out": 0.1e-12, "c_x_core": 0.5e-12}
+    network = {"r_spike": 200.0, "c_spike": 4e-12, "c_sn": 0.15e-12, "c_out": 0.1e-12, "c_x_core": 0.5e-12,
+               "source_lag": 11e-12}
     buffer = {"c_buffer": 6e-12, "poles": np.array(POLES), "out": (1e-3, np.array([2.5e6, 7.3e5])),
               "drive": (1e-3, np.array([2.5e6, 7.3e5])), "c_feed": 0.0, "offset": offset}
     table = [(skew * 1e-12, a * 1e-12, b * 1e-12) for skew, a, b in zip((-10, 0, 10), up_off, dn_off)]
