@@ -56,18 +56,15 @@ def mismatch(run, out):
 
 def pass_charges(path, tag):
     """Skews and settled charges of one pass of the spo search, from its deck and raw files."""
-    decks = sorted(glob.glob(os.path.join(path, f"{tag}_*c.sp")))
-    if not decks:
+    deck = os.path.join(path, f"{tag}.sp")
+    if not os.path.exists(deck):
         return [], []
-    deck = decks[-1]
-    name = os.path.basename(deck)[:-3]
-    cycles = int(re.search(r"_(\d+)c$", name).group(1))
     with open(deck) as handle:
         skews = [float(value) for value in re.findall(r"alterparam skew=(\S+)", handle.read())]
     values = []
     for index in range(len(skews)):
-        plot = raw.plot(os.path.join(path, f"{name}_{index}.raw"))
-        values.append(skew.cycle_charges(plot, cycles)[-2:].mean())
+        plot = raw.plot(os.path.join(path, f"{tag}_{index}.raw"))
+        values.append(skew.cycle_charges(plot, skew.plot_cycles(plot))[-2:].mean())
     return skews, values
 
 
@@ -77,7 +74,7 @@ def charge(run, out):
         for corner in CORNERS:
             path = folder(run, "spo", corner, sel)
             points = {}
-            for tag in ("skew_coarse", "skew_fine"):
+            for tag in ("skew_coarse", "skew_fine", "skew_fine_third"):
                 for value_skew, value in zip(*pass_charges(path, tag)):
                     points[value_skew] = value
             ordered = sorted(points)
