@@ -1,20 +1,41 @@
 mimic-pump start-up: supply ramp with RESET_B low, then released
 .param rsel={range_100u}
 .param vstart=0 istart=0 tramp=1u
-.param tper=6.25n tref=100u trst=1.5u rst0=0 skew=0 v0=0.3
+.param tper=6.25n tref=100u trst=1.5u rst0=0 skew=0 v0=0.3 rsource=10k
 .include benches/frame.inc
 
-* VCTRL held through the VCO input's source impedance; clocks idle
+* VCTRL held through the VCO input's source impedance or left on its filter, clocks idle
 vhold hold_src 0 {v0}
-rhold hold_src vctrl 10k
+rhold hold_src vctrl {rsource}
+.ic v(vctrl)={v0} v(xdut.xlpf.nz)={v0}
 
 .save v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
+
+* Cap the step at 20 ns. No clock runs, the step control resolves the ramp and the release,
+* and a 10 ns cap moved settle_us by at most 0.014 us over the six runs (tt, extracted core).
+* With 40 ns the bias start-up during the ramp stopped on a timestep too small at ss_cold.
 .control
+let tmax = 20n
 foreach vw 0.30 0.50
   alterparam v0=$vw
+
+  * hold VCTRL, release 0.5 us after the ramp
+  alterparam rsource=10k
+  alterparam trst=1.5u
   reset
-  tran 1n 7.5u 0 2n
-  write startup_{$vw}.raw v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
+  tran 1n 7.5u 0 $&tmax
+  write startup_held_{$vw}.raw v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
+
+  * Open the hold path (1e12 ohm) so that VCTRL sits on the filter, then release 1 us and 10 us after the ramp.
+  alterparam rsource=1e12
+  foreach wait 1 10
+    let release = 1u + $wait * 1u
+    let stop = release + 6u
+    alterparam trst=$&release
+    reset
+    tran 1n $&stop 0 $&tmax
+    write startup_filter_{$vw}_{$wait}u.raw v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
+  end
 end
 .endc
 .end

@@ -8,14 +8,15 @@ T {Replica amplifier with the replica-node compensation} 40 -1260 0 0 0.4 0.4 {}
 T {Degenerated PMOS pair: gm near 25 uS keeps the Miller unity gain near 200 kHz with 20 pF} 40 -1220 0 0 0.25 0.25 {}
 T {Rz-Cz at INP: zero near 350 kHz, loop crossover near 1 MHz} 40 -1190 0 0 0.25 0.25 {}
 T {RESET_B low: M7 diode-connected so OUT settles near VBP without loading it,
-inputs and first-stage outputs shorted so the release gives no kick} 40 -1160 0 0 0.25 0.25 {}
+first-stage outputs shorted and INP held at PARK so the release gives no kick} 40 -1160 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -1080 2 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -1050 2 0 {name=p2 lab=VSS}
 C {ipin.sym} 40 -1020 0 0 {name=p3 lab=VBP}
 C {ipin.sym} 40 -990 0 0 {name=p4 lab=RESET_B}
 C {ipin.sym} 40 -960 0 0 {name=p5 lab=INP}
 C {ipin.sym} 40 -930 0 0 {name=p6 lab=INM}
-C {opin.sym} 40 -900 0 0 {name=p7 lab=OUT}
+C {ipin.sym} 40 -900 0 0 {name=p8 lab=PARK}
+C {opin.sym} 40 -870 0 0 {name=p7 lab=OUT}
 T {tails, one VBP unit each} 160 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT1
 l=2u
@@ -242,7 +243,7 @@ C {lab_pin.sym} 620 -350 0 1 {name=l63 lab=OUT}
 C {lab_pin.sym} 580 -320 0 0 {name=l64 lab=RESET_B}
 C {lab_pin.sym} 620 -290 0 1 {name=l65 lab=G7}
 C {lab_pin.sym} 620 -320 0 1 {name=l66 lab=VDD}
-T {reset shorts: first-stage outputs, inputs} 760 -380 0 0 0.2 0.2 {}
+T {reset: first-stage outputs shorted, INP held at PARK} 760 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=M14
 l=0.13u
 w=1u
@@ -257,28 +258,30 @@ C {lab_pin.sym} 820 -170 0 1 {name=l69 lab=D2}
 C {lab_pin.sym} 820 -200 0 1 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M15
 l=0.13u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 -230 0 1 {name=l71 lab=INP}
 C {lab_pin.sym} 980 -200 0 0 {name=l72 lab=RST}
-C {lab_pin.sym} 1020 -170 0 1 {name=l73 lab=INM}
+C {lab_pin.sym} 1020 -170 0 1 {name=l73 lab=PARK}
 C {lab_pin.sym} 1020 -200 0 1 {name=l74 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -320 0 0 {name=M16
 l=0.13u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -350 0 1 {name=l75 lab=INM}
+C {lab_pin.sym} 1020 -350 0 1 {name=l75 lab=PARK}
 C {lab_pin.sym} 980 -320 0 0 {name=l76 lab=RESET_B}
 C {lab_pin.sym} 1020 -290 0 1 {name=l77 lab=INP}
 C {lab_pin.sym} 1020 -320 0 1 {name=l78 lab=VDD}
+T {16u in 4 fingers: INP within 1 mV of PARK with the replica's 1.4 to 8.9 uA
+at 0.30 to 0.50 V, every corner. Equal widths, so the gate edges' overlap charge cancels.} 960 -140 0 0 0.2 0.2 {}
 T {wire loads} 1160 -380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -350 0 0 {name=l79 lab=D1}
 C {lab_pin.sym} 1200 -290 0 0 {name=l80 lab=VSS}

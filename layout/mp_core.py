@@ -55,7 +55,7 @@ AMPLIFIER_X, AMPLIFIER_Y = ARRAY_END + 8.0, 0.5
 ZERO_X = AMPLIFIER_X + 1.0
 MILLER_CAP = (AMPLIFIER_X + 102.0, 1.0)
 LEFT_TRUNKS = {"VDD": 1.0, "VSS": 2.0, "VBN": 3.0, "VBNC": 4.0, "VBP": 5.0, "VBPC": 6.0, "VGP": 7.0}
-RIGHT_TRUNKS = {net: ARRAY_END + 1.5 + index for index, net in enumerate(("VDD", "VSS", "VBP", "REP", "OUT"))}
+RIGHT_TRUNKS = {net: ARRAY_END + 1.5 + index for index, net in enumerate(("VDD", "VSS", "VBP", "REP", "OUT", "X"))}
 UP_DRAINS = ["IUP1", "IUP2", "IUP3", "IUP4", "IUPR"]
 DOWN_DRAINS = ["IDN1", "IDN2", "IDN3", "IDN4", "IDNR", "REP", "OUT"]
 
@@ -680,20 +680,20 @@ def replica_amplifier(x0, y0):
              ("nmos", 1, 0.13, 1, "RESET_B", "VBP", "G7"),
              ("nmos", 1, 0.13, 1, "RST", "VGPA", "G7"),
              ("nmos", 1, 0.13, 1, "RST", "D2", "D1"),
-             ("nmos", 4, 0.13, 1, "RST", "INM", "INP")]
+             ("nmos", 16, 0.13, 4, "RST", "PARK", "INP")]
     upper = [("pmos", 2, 2, 1, "VBP", "VDD", "S1"),
              ("pmos", 2, 2, 1, "VBP", "VDD", "S2"),
              ("pmos", 12, 2, 6, "G7", "VDD", "VGPA"),
-             ("gap", 3.25),  # clear of the reset switches' stubs below
+             ("gap", 4.75),  # clear of the reset switches' stubs below
              ("pmos", 0.5, 0.13, 1, "RESET_B", "VDD", "RST"),
              ("pmos", 1, 0.13, 1, "RST", "VBP", "G7"),
              ("pmos", 1, 0.13, 1, "RESET_B", "VGPA", "G7"),
-             ("pmos", 4, 0.13, 1, "RESET_B", "INM", "INP"),
+             ("pmos", 16, 0.13, 4, "RESET_B", "PARK", "INP"),
              ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1"}),
              ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2"}),
              ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2", "mirror": True}),
              ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "mirror": True})]
-    tracks = ["D2", "D1", "VGPA", "RESET_B", "RST", "G7", "VBP", "INM", "INP", "S1", "S2"]
+    tracks = ["D2", "D1", "VGPA", "RESET_B", "RST", "G7", "VBP", "PARK", "INM", "INP", "S1", "S2"]
     rows = two_rows(x0, y0, lower, upper, tracks, upper_tap="ntap1")
     track, right, supply, placed = rows.track, rows.right, rows.supply, rows.placed
     check_centroid("input pair", [(centre(device), name) for device, name in zip(placed["upper"][-4:], "ABBA")], "AB")
@@ -727,6 +727,7 @@ def replica_amplifier(x0, y0):
     to_trunk("VBP", track["VBP"], x0, "right")
     for pin, net in AMPLIFIER_INPUTS.items():
         to_trunk(net, track[pin], x0, "right")
+    to_trunk("X", track["PARK"], x0, "right")
     to_trunk("VSS", y0 + 0.5, x0, "right")
     to_trunk("VDD", supply, x0 + 1.0, "right")
     return track, nc_head, d1_tab, supply + 4.5
@@ -845,6 +846,13 @@ def main():
     hwire("Metal2", band.end, x_cap - 1.6, y["X"])
     top_plate_link(x_cap - 4.0, y["SN"], x_cap)
     bottom_plate_link(x_cap - 1.6, y["X"], x_cap)
+
+    # Take X from the cap's bottom plate to the amplifier's reset gate on Metal5, since the
+    # zero resistor's REP feed runs at the level of the band's X track beyond the cap.
+    y_park = y_cap + 2.0
+    box("Metal5", x_cap + 52.0, y_park - 0.5, RIGHT_TRUNKS["X"] + 0.5, y_park + 0.5)
+    via(RIGHT_TRUNKS["X"], y_park, "Metal3", "Metal5")
+    reached.setdefault(("right", "X"), []).append(y_park)
     if x_cap + 52.6 > RIGHT_TRUNKS["VDD"] - 0.8:
         sys.exit(f"the band ends at x = {x_cap + 52.6:.2f} um, beyond the arrays' right trunks")
     print(f"band: x = {ARRAY_X:.2f} to {x_cap + 52.6:.2f} um, inside the arrays' {ARRAY_END:.2f} um")

@@ -139,6 +139,14 @@ def peak_to_peak(t, v, start, stop):
     return float(values.max() - values.min())
 
 
+def largest_drift(v):
+    """Largest distance of a waveform from its first value."""
+    v = np.asarray(v, dtype=float)
+    if v.size < 2:
+        raise MeasureError("waveform has fewer than two points")
+    return float(np.abs(v - v[0]).max())
+
+
 def first_crossing(t, v, level, after=None):
     """First time at which v rises through level, interpolated."""
     t = np.asarray(t, dtype=float)

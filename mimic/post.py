@@ -14,6 +14,9 @@ CYCLES = 3
 STARTUP_TOLERANCE = 5e-3
 VGP_SPAN = 0.2
 ACQUIRE_LEVEL = 0.30
+# startup runs: VCTRL held or on its filter, start voltage, reset time after the supply ramp
+STARTUP_RUNS = [("held", "0.30"), ("held", "0.50"), ("filter", "0.30", "1u"), ("filter", "0.30", "10u"),
+                ("filter", "0.50", "1u"), ("filter", "0.50", "10u")]
 
 
 def _path(name):
@@ -48,19 +51,30 @@ def mismatch():
 
 
 def startup():
-    """Settling of REP and X to VCTRL after RESET_B, with VGP in its range."""
+    """Settling of REP and X to VCTRL after RESET_B, with VGP in its range, and REP at the release."""
     worst = 0.0
-    for point in ("0.30", "0.50"):
-        plot = raw.plot(_path(f"startup_{point}.raw"))
+    worst_release = 0.0
+    for run in STARTUP_RUNS:
+        name = "_".join(run)
+        title = f"VCTRL {run[0]} from {run[1]} V" + (f", {run[2]}s of reset" if len(run) > 2 else "")
+        plot = raw.plot(_path(f"startup_{name}.raw"))
         t = plot.scale
         vctrl = plot["v(vctrl)"]
 
         # find the release on the RESET_B pin (trst is set in the deck only)
         reset = plot["v(reset_b)"]
         if not (reset[-1] > 0.5 and reset[0] < reset[-1] / 2):
-            raise BenchError(f"RESET_B runs from {reset[0]:.3f} to {reset[-1]:.3f} V: never released")
+            raise BenchError(f"{title}: RESET_B runs from {reset[0]:.3f} to {reset[-1]:.3f} V, never released")
         release = measure.first_crossing(t, reset, reset[-1] / 2)
-        progress(f"VCTRL {point} V: RESET_B released at {release * 1e6:.3f} us")
+
+        # Read REP at the last point before RESET_B rises, as the reset leaves it, since
+        # the gate edges kick REP by several mV within the first picoseconds of the edge.
+        edge = int(np.argmax(reset > reset[-1] / 1000)) - 1
+        level = float(vctrl[edge])
+        offset = float(plot["v(xdut.rep)"][edge]) - level
+        progress(f"{title}: RESET_B released at {release * 1e6:.3f} us with VCTRL at {level:.4f} V, "
+                 f"REP - VCTRL {offset * 1e3:+.3f} mV")
+        worst_release = max(worst_release, abs(offset))
 
         good = ((np.abs(plot["v(xdut.rep)"] - vctrl) <= STARTUP_TOLERANCE)
                 & (np.abs(plot["v(xdut.x)"] - vctrl) <= STARTUP_TOLERANCE)
@@ -68,15 +82,27 @@ def startup():
         settle = measure.settle_time(t, good, release)
         after = t >= release
         slope = np.abs(np.gradient(plot["v(xdut.vgp)"][after], t[after])).max()
-        progress(f"VCTRL {point} V: VGP slews at most {slope * 1e-6:.3f} V/us")
+        progress(f"{title}: VGP slews at most {slope * 1e-6:.3f} V/us")
         if settle is None:
             settle = t[-1] - release
-            progress(f"VCTRL {point} V: not settled by the end of the run; "
+            progress(f"{title}: not settled by the end of the run; "
                      f"printing the run length after release, {settle * 1e6:.2f} us, as a lower bound")
         else:
-            progress(f"VCTRL {point} V: settled {settle * 1e6:.3f} us after release")
+            progress(f"{title}: settled {settle * 1e6:.3f} us after release")
         worst = max(worst, settle)
     figure("settle_us", worst * 1e6)
+    figure("rep_release_mv", worst_release * 1e3)
+
+
+def hold():
+    """Largest move of VCTRL over the run with RESET_B low, worst of both starts."""
+    worst = 0.0
+    for point in ("0.30", "0.50"):
+        plot = raw.plot(_path(f"hold_{point}.raw"))
+        drift = measure.largest_drift(plot["v(vctrl)"])
+        progress(f"VCTRL from {point} V: drift {drift * 1e3:.3f} mV over {plot.scale[-1] * 1e6:.1f} us")
+        worst = max(worst, drift)
+    figure("drift_mv", worst * 1e3)
 
 
 def acquire():
@@ -116,7 +142,7 @@ def pm_buffer():
 
 
 BENCHES = {"function": function, "mismatch": mismatch, "pm_replica": pm_replica,
-           "pm_buffer": pm_buffer, "startup": startup, "acquire": acquire, "noise": noise}
+           "pm_buffer": pm_buffer, "startup": startup, "hold": hold, "acquire": acquire, "noise": noise}
 
 
 def main(argv):

@@ -11,5 +11,5 @@ xslice3 VDD VSS IUP3 IDN3 UP UPB DN DNB RANGE SN X mp_slice
 xslice4 VDD VSS IUP4 IDN4 UP UPB DN DNB RANGE SN X mp_slice
 
 xsw VDD VSS IUPR IDNR SN OUT X REP mp_sw
-xramp VDD VSS VBP RESET_B REP OUT VGPA mp_ramp
+xramp VDD VSS VBP RESET_B REP OUT X VGPA mp_ramp
 .ends mp_core

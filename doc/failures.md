@@ -10,7 +10,7 @@ The first cut took the first-stage output at the drain of the INM device, so the
 A sg13_lv_pmos of w=40u with ng=1 needed 0.15 V more gate drive than the same device with ng=4, which would have spent the input pair's headroom at ss_cold. Every wide device in mp_ramp and mp_ubuf is drawn with fingers of 5 um or less.
 
 ## mp_ramp: VGP kicked at the release of RESET_B
-With the output stage parked and the first stage free, D1 drifted high during reset. At the release VGP fell by 0.35 V within 0.1 us, REP ran into the up source's limit, and the degenerated input pair, giving less than 1 uA for a 50 mV error, needed up to 7 us at ss_cold to bring it back. The reset now also shorts INP to INM and D1 to D2, so the amplifier leaves reset at its balance point.
+With the output stage parked and the first stage free, D1 drifted high during reset. At the release VGP fell by 0.35 V within 0.1 us, REP ran into the up source's limit, and the degenerated input pair, giving less than 1 uA for a 50 mV error, needed up to 7 us at ss_cold to bring it back. The reset then also shorted INP to INM and D1 to D2, so the amplifier left reset at its balance point (INP is now held at X instead, see the entry on the reset's pull on VCTRL).
 
 ## mp_ramp: precharge through a switch to VBP slowed VBP
 Tying OUT to VBP while D1 was held put the 20 pF Miller capacitor on VBP, which then took over 2 us to settle after the supply ramp. In reset the output PMOS is now diode-connected instead and carries the output stage's own current, so OUT settles within 40 to 75 mV of VBP (stand-in replica branch, every corner) and VBP sees gate loads only.
@@ -123,3 +123,21 @@ R9's review run with the PFD's four drivers as buf_1 (edges about doubled) faile
 
 ## mp_pfd routed: the 100 uA offset moved by +4 to +6 ps
 With the routed PFD's wiring (27 nets, 42.8 fF from the stock flow's SPEF) in its SPICE, the spo bench moved from -1.15 to +4.90 ps over the corners and ranges to -0.85 to +9.44 ps (signoff runs, extracted core). The 25 uA range moved by less than 1 ps and the 100 uA range by +4 to +6 ps (tt +5.94 ps, ss_cold +9.44 ps). At tt the model bench reads an injected charge of -0.63 fC per cycle in the 100 uA range against +0.03 fC at 25 uA, so the 100 uA offset is charge that the pulse widths and currents do not account for. No run without the wiring was made with the model bench, so the share of the change in each term is not known. The row still holds with 2.6 ps to spare at ss_cold, but spo_mismatch now has two samples out (+14.9 and +14.6 ps at 100 uA, against one at +13.3 ps before). The charge slope improved at the same time (spo_slope 15.6 to 43.9 %, against 22.9 to 70.8 %). The routing is the stock flow's, with every cell and net don't-touch, and was not changed to balance it.
+
+## mp_ramp: the reset pulled VCTRL towards the replica's balance point
+While RESET_B was low, M15 and M16 shorted the amplifier's inputs, which are REP and OUT, so the replica's imbalance flowed into VCTRL. With VCTRL on mp_lpf and the 130 fF VCO input from 0.40 V (schematic netlists), VCTRL stood at 0.567 V after 1 us and 0.660 V after 10 us at tt, 0.465 and 0.541 V at ss_cold, and 0.686 and 0.791 V at ff_hot. The hold bench read 360 mV of drift over 10 us from 0.30 V (tt, extracted core). Taking OUT out of the reset alone would not do, because REP would then take the imbalance on its 10 pF, reach a source's limit within 1 us and take up to 7 us to recover after the release.
+
+The reset no longer touches OUT. M15 and M16 are now a transmission gate from INP to a new port PARK, which mp_core wires to X, so REP is held at the buffer's copy of VCTRL and the imbalance flows into the buffer. Each device is 16 um in four fingers at 0.13 um, which keeps REP within 1.0 mV of X with the replica's 1.4 to 8.9 uA between 0.30 and 0.50 V at every corner (schematic, supply steady). The D1-D2 short and the diode-connected M7 are kept, so VGP still parks near VBP. In the drawn core, X reaches the gate from C12's bottom plate over Metal5 and a sixth right trunk.
+
+The figures below come from `signoff sim signoff/mimic_pump.toml hold --corner tt,ss_cold,ss_hot,ff_hot -j 2` and the same command for startup, on the extracted core. Both ranges agree within 0.02 us and 0.2 mV. The startup bench now also runs with VCTRL on its filter from 0.30 and 0.50 V, released after 1 us and after 10 us of reset.
+
+| corner | hold drift | startup settling | REP - VCTRL at the release | without the filter runs from 0.50 V |
+|---|---|---|---|---|
+| tt | 0.105 mV | 2.56 us | 4.72 mV | 2.41 us, 4.41 mV |
+| ss_cold | 0.018 mV | not settled (6 us) | 44.7 mV | 2.81 us, 7.98 mV |
+| ss_hot | 0.022 mV | not settled (6 us) | 11.9 mV | 3.37 us, 5.78 mV |
+| ff_hot | 0.811 mV | 2.60 us | 2.73 mV | 2.60 us, 2.73 mV |
+
+REP - VCTRL is read just before RESET_B rises. The largest values within the window come from the held runs, released 0.5 us after the ramp while CZ is still charging through RZ. After 10 us of reset from 0.30 V they are 0.20 to 0.84 mV.
+
+The filter runs from 0.50 V are open. The supply ramp lifts VCTRL from 0.50 V to 0.61 V before the reset has any part in it, because X stays near 0 V until the buffer wakes at the end of the ramp and its step reaches OUT through C12 and R1. In a scratch copy of the extracted netlist without C12 the step was +22 mV instead of +113 mV (ss_cold). At 1.14 V the up source has no headroom at 0.61 V, so REP stays 12 to 45 mV below VCTRL and these runs do not settle at ss_cold and ss_hot. From 0.30 V, VCTRL lands at 0.37 V and every run settles. With the supply steady and RESET_B low from the start, the filter runs from 0.50 V settle within 0.58 us at ss_cold (scratch run).
