@@ -100,8 +100,10 @@ def fit(residual, start, what, worst_allowed=0.05):
     return tuple(np.exp(solution.x)), worst
 
 
-def relative(model, measured):
-    error = (model - measured) / np.abs(measured)
+def relative(model, measured, scale=None):
+    """Error of a fitted admittance against the measured one, over the measured magnitude or
+    over another scale."""
+    error = (model - measured) / np.abs(measured if scale is None else scale)
     return np.concatenate([error.real, error.imag])
 
 
@@ -163,12 +165,16 @@ write network.raw y_xx y_ox y_oo
         y_oo = s * c_out + (1 / r1) * (1 - 1 / (r1 * node))
         return y_xx, y_ox, y_oo
 
+    # The transfer admittance falls far below the driving-point ones at high frequency, where
+    # R1's own capacitance bends it; its error counts against their geometric mean.
+    scales = [measured[0], np.sqrt(np.abs(measured[0] * measured[2])), measured[2]]
+
     def residual(log_values):
-        return np.concatenate([relative(model, data) for model, data in
-                               zip(admittances(np.exp(log_values)), measured)])
+        return np.concatenate([relative(model, data, scale) for model, data, scale in
+                               zip(admittances(np.exp(log_values)), measured, scales)])
 
     values, worst = fit(residual, [220.0, 4e-12, 0.2e-12, 0.1e-12, 0.2e-12, 3e-6, 50.0, 0.25e-12],
-                        "the core's admittance at OUT and X", worst_allowed=0.10)
+                        "the core's admittance at OUT and X")
     r1, c12, c_sn, c_out, c_x, g_x, r_source, c_source = values
     progress(f"spike filter: R1 {r1:.1f} ohm, C12 {c12 * 1e12:.3f} pF; SN {c_sn * 1e15:.1f} fF, "
              f"OUT {c_out * 1e15:.1f} fF and X {c_x * 1e15:.1f} fF to ground in the core, {g_x * 1e6:.2f} uS "
