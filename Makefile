@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := mp_bias mp_isrc mp_slice mp_sw mp_ramp mp_ubuf mp_lpf
 CONFIG := signoff/mimic_pump.toml
 CORNER ?= tt
-BENCHES := function mismatch spo ripple model pm_replica pm_buffer startup power acquire noise pfd_tb pfd_flow
+BENCHES := function mismatch spo ripple model pm_replica pm_buffer startup hold power acquire noise pfd_tb pfd_flow
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/spice/mp_pfd.spice
 

@@ -174,7 +174,7 @@ write network.raw y_xx y_ox y_oo
                                zip(admittances(np.exp(log_values)), measured, scales)])
 
     values, worst = fit(residual, [220.0, 4e-12, 0.2e-12, 0.1e-12, 0.2e-12, 3e-6, 50.0, 0.25e-12],
-                        "the core's admittance at OUT and X")
+                        "the core's admittance at OUT and X", worst_allowed=0.10)
     r1, c12, c_sn, c_out, c_x, g_x, r_source, c_source = values
     progress(f"spike filter: R1 {r1:.1f} ohm, C12 {c12 * 1e12:.3f} pF; SN {c_sn * 1e15:.1f} fF, "
              f"OUT {c_out * 1e15:.1f} fF and X {c_x * 1e15:.1f} fF to ground in the core, {g_x * 1e6:.2f} uS "

@@ -129,15 +129,24 @@ While RESET_B was low, M15 and M16 shorted the amplifier's inputs, which are REP
 
 The reset no longer touches OUT. M15 and M16 are now a transmission gate from INP to a new port PARK, which mp_core wires to X, so REP is held at the buffer's copy of VCTRL and the imbalance flows into the buffer. Each device is 16 um in four fingers at 0.13 um, which keeps REP within 1.0 mV of X with the replica's 1.4 to 8.9 uA between 0.30 and 0.50 V at every corner (schematic, supply steady). The D1-D2 short and the diode-connected M7 are kept, so VGP still parks near VBP. In the drawn core, X reaches the gate from C12's bottom plate over Metal5 and a sixth right trunk.
 
-The figures below come from `signoff sim signoff/mimic_pump.toml hold --corner tt,ss_cold,ss_hot,ff_hot -j 2` and the same command for startup, on the extracted core. Both ranges agree within 0.02 us and 0.2 mV. The startup bench now also runs with VCTRL on its filter from 0.30 and 0.50 V, released after 1 us and after 10 us of reset.
+The startup bench now also resets the macro during operation: the supply up and the loop settled, VCTRL on its filter at 0.30 or 0.50 V, RESET_B low from 0.1 us for 1 us and for 10 us, then released. A first version ran these cases from the supply ramp with VCTRL on its filter, and at ss the ramp lifted VCTRL from 0.50 V to 0.61 V before the reset had any part in it (X sits near 0 V until the buffer wakes and its step reaches OUT through C12 and R1), where the up source has no headroom at 1.14 V. A charged filter with the supply off is no case of the macro's, so those runs start from operation. A version of the deck that let RESET_B fall over 30 ns, not 30 ps, stopped with "timestep too small" at ss_hot in the 100 uA range just after the edge; this was not followed further.
 
-| corner | hold drift | startup settling | REP - VCTRL at the release | without the filter runs from 0.50 V |
+The figures below come from `signoff sim signoff/mimic_pump.toml hold --corner tt,ss_cold,ss_hot,ff_hot -j 2` and `signoff sim signoff/mimic_pump.toml startup --corner ... --samples 0 -j 2` on the extracted core. Both ranges agree within 0.02 us and 0.2 mV.
+
+| corner | hold drift | startup settling, worst run | after a reset during operation | REP - VCTRL at that release |
 |---|---|---|---|---|
-| tt | 0.105 mV | 2.56 us | 4.72 mV | 2.41 us, 4.41 mV |
-| ss_cold | 0.018 mV | not settled (6 us) | 44.7 mV | 2.81 us, 7.98 mV |
-| ss_hot | 0.022 mV | not settled (6 us) | 11.9 mV | 3.37 us, 5.78 mV |
-| ff_hot | 0.811 mV | 2.60 us | 2.73 mV | 2.60 us, 2.73 mV |
+| tt | 0.105 mV | 2.41 us | 0.60 to 1.28 us | 0.48 to 0.90 mV |
+| ss_cold | 0.018 mV | 2.81 us | 0.44 to 0.70 us | 0.74 to 1.09 mV |
+| ss_hot | 0.022 mV | 3.37 us | 0.66 to 0.92 us | 0.43 to 0.94 mV |
+| ff_hot | 0.811 mV | 2.60 us | 1.23 to 1.61 us | -0.04 to +0.28 mV |
 
-REP - VCTRL is read just before RESET_B rises. The largest values within the window come from the held runs, released 0.5 us after the ramp while CZ is still charging through RZ. After 10 us of reset from 0.30 V they are 0.20 to 0.84 mV.
+The worst settling in each corner is that of the power-up runs, with VCTRL held through 10 kohm and RESET_B released 0.5 us after the ramp, where REP is still 1.9 to 8.0 mV from VCTRL because CZ is still charging through RZ.
 
-The filter runs from 0.50 V are open. The supply ramp lifts VCTRL from 0.50 V to 0.61 V before the reset has any part in it, because X stays near 0 V until the buffer wakes at the end of the ramp and its step reaches OUT through C12 and R1. In a scratch copy of the extracted netlist without C12 the step was +22 mV instead of +113 mV (ss_cold). At 1.14 V the up source has no headroom at 0.61 V, so REP stays 12 to 45 mV below VCTRL and these runs do not settle at ss_cold and ss_hot. From 0.30 V, VCTRL lands at 0.37 V and every run settles. With the supply steady and RESET_B low from the start, the filter runs from 0.50 V settle within 0.58 us at ss_cold (scratch run).
+## Real-number model: the charge shared with X, three attempts
+The model takes every parameter from block benches (see the README): the current tables from the DC bench, the pair timing and the switching currents into SN and X from one transient of the routed PFD driving mp_core with OUT and X held at 0.40 V (skews of -10, 0 and +10 ps, then X 1 mV above and below OUT), the spike filter and the core's capacitances from its admittance at OUT and X, and mp_ubuf's output admittance and drive from an AC bench. In the held bench the switch charge into SN per cycle at zero skew is -0.090 fC (25 uA) and -1.352 fC (100 uA) at tt, while the whole macro on its filter gives about -0.001 fC and -0.78 fC: the filter-loaded X and SN move by up to 2 mV (25 uA) and 8 mV (100 uA) around each switching event, where the held bench keeps X still. Moving X 1 mV above OUT in the held bench changes the switch charge into SN by +0.080 fC (25 uA) and +0.31 fC (100 uA), almost all of it during the 80 ps after each pair's turn-on and turn-off, and the model shares charge between SN and X through that profile of conductance over the cycle, less the sharing that the held bench's own run already holds. Which voltage drives that sharing is the question the three attempts put. The figures are model minus transistors on the zero-charge skew, both from one settled pass 10 ps either side of zero skew (scratch runs of the model bench's code on the extracted core at tt, before the reset change; the transistors read +0.11 ps at 25 uA and +5.56 ps at 100 uA).
+
+1. X above VCTRL: -0.01 ps (25 uA) and -6.75 ps (100 uA). The held bench's X, SN and OUT and the model's loaded X and VCTRL agree within 0.3 mV once the model's REF edge is taken 15.3 ps earlier (the bench's 50 ohm and 30 ps edge), so the error is in the sharing, not in the network: at 100 uA X swings 8 mV with VCTRL, and the sharing through X - VCTRL counts that swing, which the switches never see.
+2. X above SN, as the switches see it: +2.38 ps and +2.71 ps. SN follows X through C12 within picoseconds, so X - SN moves only 0.2 to 1 mV from the held run's, and the model shares too little.
+3. The source nodes above SN, the source nodes following X through the parked switches with the time constant of the R-C branch that the core's admittance at X shows up to 50 GHz (about 250 fF through 46 ohm, 11 ps at tt, 18 ps at ss_hot): +1.53 ps and +1.02 ps at tt. This is the model kept. The same run at the other corners is given in the README; ff_hot at 100 uA read +2.29 ps in the first run of all corners.
+
+The model's held charge per cycle matches the held bench within 0.003 fC (25 uA) and 0.012 fC (100 uA) at -10, 0 and +10 ps, and its ripple at the zero-charge skew, 100 uA, tt, is 2.94 mV against 2.64 mV from the ripple bench, without anything set from either.
