@@ -25,10 +25,10 @@ The first cut fed the VBP diode from an NMOS sink without a cascode, so the sink
 With the cascodes off in the first Newton steps, the ideal 10 uA source drove IBIAS to 75 V and the operating point settled with VBN near 1e15 V (ss_cold, control node at 0.30 V). The start-up device now runs from IBIAS into VBNC, so IBIAS is clamped near VBNC plus a threshold until the cascodes conduct. In operation it is off because IBIAS sits below VBNC.
 
 ## mp_sw: up switch starved at ss_cold
-With its gate at VDD and its source at 0.50 V, a 4 um NMOS up switch needed 0.6 V of drain-source voltage for 100 uA at ss, 0 C, which pushed the up cascode into triode. Fingers of 4 um also read a higher threshold than wide ones. The up switch is now 24 um in two fingers. At ss_cold it holds its drain 32 mV above a 0.50 V control node, and the up current stays within 1 % of its line up to 0.56 V.
+With its gate at VDD and its source at 0.50 V, a 4 um NMOS up switch needed 0.6 V of drain-source voltage for 100 uA at ss, 0 C, which pushed the up cascode into triode. Fingers of 4 um also read a higher threshold than wide ones. The up switch was then made 24 um in two fingers. At ss_cold it held its drain 32 mV above a 0.50 V control node, and the up current stayed within 1 % of its line up to 0.56 V. The switches have since moved into the range slices (one 6 um finger each, see the slice entries below).
 
 ## mp_isrc: idle units leaked into the 25 uA range
-In the 25 uA range the three idle main units had their cascode gates at the rails while the cascode sources floated to the same rail, so each cascode sat at zero gate-source voltage. At ff, 85 C their leakage gave 1.2 % mismatch. Each idle unit now carries its current in a small dump switch, so its cascode is reverse-biased. The sources keep their current, so the loads on VBN, VBP and VGP do not change with RANGE.
+In the 25 uA range the three idle main units had their cascode gates at the rails while the cascode sources floated to the same rail, so each cascode sat at zero gate-source voltage. At ff, 85 C their leakage gave 1.2 % mismatch. Each idle unit then carried its current in a small dump switch, so its cascode was reverse-biased, and the sources kept their current, so the loads on VBN, VBP and VGP did not change with RANGE. The dump switches went with the range slices, which park an idle unit on X instead.
 
 ## mp_pfd: reset overlap of 690 ps
 In the first cut the flip-flops' own reset ended the pulses, and each cross-coupled NAND pair drove its 30 fF load directly. The clear took about 250 ps to reach Q, and the falling output of a pair is two gates deep, so the overlap was 690 ps at tt with one dlygate4sd1_1 and would have stayed above 500 ps without it. The pulses are now gated by the delayed clear, which ends them 50 to 95 ps before the flip-flops reset, and the pairs drive buffers. The overlap is 209 to 385 ps over the four corners.
@@ -49,7 +49,7 @@ The first function run took its operating point with RESET_B low, so mp_ramp sat
 The first whole-macro function run at tt read gain errors of -16.3 % (25 uA) and -18.2 % (100 uA) at 0.30 V. A sweep of net charge over skew with VCTRL held (tt, 25 uA) showed a slope of 17 uA instead of 26 uA between -500 and -150 ps and 10 uA between +10 and +60 ps. Two causes added up: the first PFD's clear detection loaded one flip-flop's Q more than the other's, and X moved at I/C_X during the skew part of a pulse, so the second pair's source node carried C_S times that step into OUT. The PFD now detects both-set on Q_N with equal loads, and C_X is 6 pF; the function bench then read -6.8 % and -8.1 % at tt.
 
 ## mp_sw: unequal PFD loads and 1 fC of switch charge per cycle
-The first cut had 24u up switches and 6u down switches. The PFD's UP and DN paths then differed by 21 to 37 ps, and at zero skew the pump left +1.07 fC per cycle in the control node (tt, 25 uA range, held at 0.40 V), an offset of about -43 ps. The charge does not come from the steering current. Replayed gate waveforms on switch pairs with no current give the same figure. The two pairs are both NMOS with gates in phase, so whatever a pair leaves in OUT, the other pair adds to it instead of cancelling it. The size is set by how the complementary gates cross (near the switch threshold) and it grows with switch width and gate load: +0.59, +0.77 and +1.07 fC at equal widths of 16u, 20u and 24u (tt), and +0.91 to +2.14 fC at ff, 85 C. All four switches are now 16u, which still holds the up current within 1 % to 0.53 V at ss, 0 C, 100 uA. A 1u dummy on each source node, gated by UPB or DNB, takes the rest back, and 1u dummies from UP and DN to VSS keep the four gate loads equal. Held at 0.40 V, the net charge at zero skew is now +0.006 fC at tt and -0.14 to +0.24 fC at the other corners (25 uA range). The spo bench gives -7.1 to +5.4 ps (25 uA) and -2.0 to +0.5 ps (100 uA) over the four corners.
+The first cut had 24u up switches and 6u down switches. The PFD's UP and DN paths then differed by 21 to 37 ps, and at zero skew the pump left +1.07 fC per cycle in the control node (tt, 25 uA range, held at 0.40 V), an offset of about -43 ps. The charge does not come from the steering current. Replayed gate waveforms on switch pairs with no current give the same figure. The two pairs are both NMOS with gates in phase, so whatever a pair leaves in OUT, the other pair adds to it instead of cancelling it. The size is set by how the complementary gates cross (near the switch threshold) and it grows with switch width and gate load: +0.59, +0.77 and +1.07 fC at equal widths of 16u, 20u and 24u (tt), and +0.91 to +2.14 fC at ff, 85 C. All four switches were then made 16u, which still held the up current within 1 % to 0.53 V at ss, 0 C, 100 uA. A 1u dummy on each source node, gated by UPB or DNB, took the rest back, and 1u dummies from UP and DN to VSS kept the four gate loads equal. Held at 0.40 V, the net charge at zero skew was +0.006 fC at tt and -0.14 to +0.24 fC at the other corners (25 uA range), and the spo bench gave -7.1 to +5.4 ps (25 uA) and -2.0 to +0.5 ps (100 uA) over the four corners. These 16u switches were later replaced by the range slices.
 
 ## Whole macro: function gain 18.6 to 20.4 % low at ff_hot, VCTRL = 0.30 V
 Function bench at ff_hot (schematic, 16 um switches, C_X 6 pF): -18.6 % (25 uA) and -20.4 % (100 uA) at 0.30 V, -9.5 % and -10.3 % at 0.40 V, against 15 %. With VCTRL held at 0.30 V by a source the same pump reads -2 % at +-1 ns (scratch run, ff_hot, 25 uA), and with the filter free a sense source in series with the core's OUT gives the same charge as the filter current (15.7 fC for 24.4 fC expected at +1 ns), so the charge is lost in the pump, not in the measurement. The steady current during a pulse is the same in both runs; the loss is in the switching transients at the end of the pulse. During a 1 ns pulse VCTRL moves about 20 mV through the 2 pF shunt of the filter while X, held by the buffer and C_X, moves about 5 mV the other way, so at the next switching instant OUT and X differ by about 25 mV. Each pair then shares its source node (about 75 fF) between OUT and X and, while both gates of a make-before-break pair are high, conducts from OUT to X. The spike filter of mp_sw (the switches on an inner node with 74 ohm to OUT and 4 pF to X, see the ripple entry below) fixed it: the signoff run on the schematic reads 4.7 % (25 uA) and 4.9 % (100 uA) at ff_hot, and at most 6.1 % at any corner.
@@ -62,7 +62,7 @@ Attempts, each at tt with the same PFD netlist (scratch runs of the ripple bench
 - The same with 2.5u dummies: 8.1 mV. The level during the pulse is flat, the spikes of +5.5 and +7 mV remain.
 - The 2.5u dummies with the switches on an inner node SN, 295 ohm rppd from SN to OUT and 1 pF cap_cmim on SN (to VSS or to X): 2.29 and 2.39 mV from the ripple bench, but the zero-charge skew moved to +16.9 ps. SN lifts by about 13 mV during both make-before-break overlaps, which steers up current into X and draws more down current from SN. With 2 pF and 148 ohm the net charge at zero skew was -0.33 fC at tt, 0.00 fC at ss_cold and -1.44 fC at ff_hot (about +14 ps).
 
-The cell now has the switches on SN, 74 ohm rppd (8u x 2u) from SN to OUT and 4 pF cap_cmim (52 x 52 um) from SN to X, so the doublet is held on SN and reaches OUT averaged over 300 ps. C12 returns to X, which follows VCTRL through the buffer, so the loop filter is unchanged at loop frequencies. The 1u trims on the source nodes were removed, since without them the zero-skew charge is +0.18 fC at tt and -0.38 fC at ff_hot (100 uA range). The 2.5u dummies on SN keep SN flat during the pulse, and 2.5u dummies from UP and DN to VSS keep the four gate loads equal. The ripple bench now reads 2.28 mV at tt, 1.97 mV at ss_cold and 2.95 mV at ff_hot. The function bench at tt reads 4.2 % (25 uA) and 3.7 % (100 uA). The spo bench reads -8.6 ps (25 uA) and -3.2 ps (100 uA) at ss_cold, but +15.8 ps (25 uA) and +3.5 ps (100 uA) at ff_hot, with a slope error of 15.01 % at ff_hot, 100 uA. The charge at zero skew that does not scale with the range current spreads from +0.24 fC (ss_cold) to -0.39 fC (ff_hot), against -0.14 to +0.24 fC with the old cell. A trim on the source nodes gated by UP and DN moves both corners the same way (+0.86 and +0.74 fC per um), so it cannot centre them. The 25 uA offset at ff_hot is open.
+The cell then had the switches on SN, 74 ohm rppd (8u x 2u) from SN to OUT and 4 pF cap_cmim (52 x 52 um) from SN to X, so the doublet was held on SN and reached OUT averaged over 300 ps (R1 is now 222 ohm, 8u x 6u). C12 returns to X, which follows VCTRL through the buffer, so the loop filter is unchanged at loop frequencies. The 1u trims on the source nodes were removed, since without them the zero-skew charge was +0.18 fC at tt and -0.38 fC at ff_hot (100 uA range). The 2.5u dummies on SN kept SN flat during the pulse, and 2.5u dummies from UP and DN to VSS kept the four gate loads equal. The ripple bench then read 2.28 mV at tt, 1.97 mV at ss_cold and 2.95 mV at ff_hot, the function bench at tt 4.2 % (25 uA) and 3.7 % (100 uA), and the spo bench -8.6 ps (25 uA) and -3.2 ps (100 uA) at ss_cold, but +15.8 ps (25 uA) and +3.5 ps (100 uA) at ff_hot, with a slope error of 15.01 % at ff_hot, 100 uA. The charge at zero skew that does not scale with the range current spreads from +0.24 fC (ss_cold) to -0.39 fC (ff_hot), against -0.14 to +0.24 fC with the old cell. A trim on the source nodes gated by UP and DN moved both corners the same way (+0.86 and +0.74 fC per um), so it could not centre them. That 25 uA offset at ff_hot was closed by the range slices.
 
 ## mp_pfd: steering pairs crossed at 70 to 76 % of VDD (fix held back)
 Each cross-coupled NAND pair sensed its partner before the buf_2 drivers, so the falling gate started down (95 % of VDD) while the rising one was at 70 to 76 % of VDD, with falls of 63 to 100 ps (scratch PFD bench with mp_sw as load, zero skew, four corners). The buf_2 stage was slow against the NAND delay on the 16u switch gates. Tapered inv_2 + inv_8 drivers, with a nor2_2 on the pulse-path both-set gate to keep the overlap at 216 to 395 ps, raise the crossing to 97.8 to 99.3 % with falls of 34 to 54 ps and REF-to-UP against FB-to-DN within 0.4 ps (same bench). In the macro they also move the zero-skew charge: spo offset +95 ps (25 uA) and +23 ps (100 uA) at tt, against -3.9 and -1.5 ps with the old drivers and the same mp_sw, because the switch cell's charge trim was set with the old edges. The spread over 6 mismatch samples stayed 23 ps sigma (25 uA). The drivers are not in rtl/mp_pfd.sv until mp_sw is trimmed against them.
