@@ -15,10 +15,6 @@ STARTUP_TOLERANCE = 5e-3
 VGP_SPAN = 0.2
 ACQUIRE_LEVEL = 0.30
 # startup runs: VCTRL held or on its filter, start voltage, reset time after the supply ramp
-STARTUP_RUNS = [("held", "0.30"), ("held", "0.50"), ("filter", "0.30", "1u"), ("filter", "0.30", "10u"),
-                ("filter", "0.50", "1u"), ("filter", "0.50", "10u")]
-
-
 def _path(name):
     return os.path.join(run_dir(), name)
 
@@ -50,48 +46,56 @@ def mismatch():
     figure("at040_pct", measure.mismatch_at(v, iup, idn, 0.40))
 
 
+def releases(t, reset):
+    """(release, end of its window) for every rising edge of RESET_B, each window ending at
+    the next falling edge or at the end of the run."""
+    level = reset.max() / 2
+    high = reset > level
+    rises = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    falls = np.nonzero(~high[1:] & high[:-1])[0] + 1
+    if not high[-1] or rises.size == 0:
+        raise BenchError(f"RESET_B ends at {reset[-1]:.3f} V or never rises: never released")
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        found.append((int(rise), int(after[0]) if after.size else t.size))
+    return found
+
+
 def startup():
-    """Settling of REP and X to VCTRL after RESET_B, with VGP in its range, and REP at the release."""
+    """Settling of REP and X to VCTRL after each release of RESET_B, with VGP in its range, and
+    REP at each release."""
     worst = 0.0
     worst_release = 0.0
-    for run in STARTUP_RUNS:
-        name = "_".join(run)
-        title = (f"VCTRL held at {run[1]} V after the supply ramp" if run[0] == "held" else
-                 f"VCTRL on its filter from {run[1]} V, {run[2]}s of reset during operation")
-        plot = raw.plot(_path(f"startup_{name}.raw"))
+    for point in ("0.30", "0.50"):
+        plot = raw.plot(_path(f"startup_{point}.raw"))
         t = plot.scale
-        vctrl = plot["v(vctrl)"]
-
-        # find the release on the RESET_B pin, its last rising edge (the deck sets the times)
-        reset = plot["v(reset_b)"]
-        low = np.nonzero(reset < reset[-1] / 1000)[0]
-        if not (reset[-1] > 0.5 and low.size):
-            raise BenchError(f"{title}: RESET_B ends at {reset[-1]:.3f} V and is never low before: never released")
-        edge = int(low[-1])
-        release = measure.first_crossing(t, reset, reset[-1] / 2, after=t[edge])
-
-        # Read REP at the last point before RESET_B rises, as the reset leaves it, since
-        # the gate edges kick REP by several mV within the first picoseconds of the edge.
-        level = float(vctrl[edge])
-        offset = float(plot["v(xdut.rep)"][edge]) - level
-        progress(f"{title}: RESET_B released at {release * 1e6:.3f} us with VCTRL at {level:.4f} V, "
-                 f"REP - VCTRL {offset * 1e3:+.3f} mV")
-        worst_release = max(worst_release, abs(offset))
-
-        good = ((np.abs(plot["v(xdut.rep)"] - vctrl) <= STARTUP_TOLERANCE)
+        vctrl, rep, reset = plot["v(vctrl)"], plot["v(xdut.rep)"], plot["v(reset_b)"]
+        good = ((np.abs(rep - vctrl) <= STARTUP_TOLERANCE)
                 & (np.abs(plot["v(xdut.x)"] - vctrl) <= STARTUP_TOLERANCE)
                 & (np.abs(plot["v(xdut.vgp)"] - plot["v(xdut.vbp)"]) <= VGP_SPAN))
-        settle = measure.settle_time(t, good, release)
-        after = t >= release
-        slope = np.abs(np.gradient(plot["v(xdut.vgp)"][after], t[after])).max()
-        progress(f"{title}: VGP slews at most {slope * 1e-6:.3f} V/us")
-        if settle is None:
-            settle = t[-1] - release
-            progress(f"{title}: not settled by the end of the run; "
-                     f"printing the run length after release, {settle * 1e6:.2f} us, as a lower bound")
-        else:
-            progress(f"{title}: settled {settle * 1e6:.3f} us after release")
-        worst = max(worst, settle)
+        for number, (rise, end) in enumerate(releases(t, reset), 1):
+            release = measure.first_crossing(t, reset, reset.max() / 2, after=t[rise - 1])
+            title = f"VCTRL from {point} V, release {number} at {release * 1e6:.2f} us"
+
+            # Read REP at the last point before RESET_B rises, as the reset leaves it, since
+            # the gate edges kick REP by several mV within the first picoseconds of the edge.
+            low = int(np.nonzero(reset[:rise] < reset.max() / 100)[0][-1])
+            offset = float(rep[low] - vctrl[low])
+            progress(f"{title}: VCTRL {vctrl[low]:.4f} V, REP - VCTRL {offset * 1e3:+.3f} mV")
+            worst_release = max(worst_release, abs(offset))
+
+            window = slice(rise - 1, end)
+            slope = np.abs(np.gradient(plot["v(xdut.vgp)"][window], t[window])).max()
+            progress(f"{title}: VGP slews at most {slope * 1e-6:.3f} V/us")
+            settle = measure.settle_time(t[window], good[window], release)
+            if settle is None:
+                settle = t[end - 1] - release
+                progress(f"{title}: not settled before the next event; printing its window, "
+                         f"{settle * 1e6:.2f} us, as a lower bound")
+            else:
+                progress(f"{title}: settled {settle * 1e6:.3f} us after release")
+            worst = max(worst, settle)
     figure("settle_us", worst * 1e6)
     figure("rep_release_mv", worst_release * 1e3)
 

@@ -44,51 +44,60 @@ def test_hold_prints_worst_start(tmp_path, monkeypatch, capsys):
     assert figures(capsys.readouterr().out)["drift_mv"] == pytest.approx(1.5, rel=1e-3)
 
 
-# start-up: REP before the release edge, settling after it
-def write_startup(path, release, rep_offset, settle, asserted=None):
-    """A start-up run released at a time; where asserted is given, RESET_B is high before it."""
-    t = np.concatenate((np.linspace(0, release, 201), release + np.array([3e-12, 10e-12, 30e-12]),
-                        np.linspace(release + 1e-9, release + 6e-6, 601)))
-    reset = np.where(t <= release, 0.0, VDD * np.clip((t - release) / 30e-12, 0, 1))
-    if asserted is not None:
-        reset = np.where(t < asserted, VDD, reset)
+# start-up: REP before each release edge, settling after it until the next event
+def write_startup(path, events):
+    """A start-up run: events are (release, REP offset before it, settling time, next assertion
+    or None); RESET_B is low from the start until the first release."""
+    pieces, reset, rep, vgp = [], [], [], []
+    start = 0.0
+    for release, offset, settle, asserted in events:
+        before = np.linspace(start, release, 101)
+        after = np.linspace(release + 1e-9, asserted if asserted else release + 6e-6, 301)
+        edge = release + np.array([3e-12, 10e-12, 30e-12])
+        for part in (before, edge, after):
+            pieces.append(part)
+        reset += [np.zeros_like(before), VDD * edge / edge.max() * 0 + VDD * np.array([0.1, 0.33, 1.0]),
+                  np.full_like(after, VDD)]
+        kick = lambda times: 0.4 + np.where(times < release + settle, 30e-3, 0.0)
+        rep += [0.4 + offset + 0 * before, kick(edge), kick(after)]
+        vgp += [np.full_like(before, 0.2), np.full_like(edge, 0.2), np.where(after >= release + settle, 0.6, 0.2)]
+        start = (asserted or 0) + 1e-9
+    t = np.concatenate(pieces)
+    reset, rep, vgp = (np.concatenate(values) for values in (reset, rep, vgp))
     vctrl = np.full_like(t, 0.4)
-    # a 30 mV kick at the edge that has decayed by the settling time
-    kick = np.where(t > release, 30e-3, 0.0) * (t < release + settle)
-    rep = vctrl + rep_offset + kick
-    good = t >= release + settle
-    vgp = np.where(good, 0.6, 0.2)
     names = ["time", "v(vctrl)", "v(xdut.rep)", "v(xdut.x)", "v(xdut.vgp)", "v(xdut.vbp)", "v(reset_b)"]
     make_cases.write_ascii(str(path), names, [t, vctrl, rep, vctrl, vgp, np.full_like(t, 0.6), reset])
 
 
 def test_startup_worst_settling_and_release_offset(tmp_path, monkeypatch, capsys):
+    # three releases a file, the second file's second release the slowest and its third the
+    # furthest from VCTRL
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for k, run in enumerate(post.STARTUP_RUNS):
-        offset = -2.5e-3 if k == 3 else 0.5e-3
-        settle = 2.0e-6 if k == 4 else 1.0e-6
-        write_startup(tmp_path / f"startup_{'_'.join(run)}.raw", 1.5e-6 + k * 1e-6, offset, settle)
+    for point, slow, far in (("0.30", 1.0e-6, 0.5e-3), ("0.50", 2.0e-6, -2.5e-3)):
+        write_startup(tmp_path / f"startup_{point}.raw",
+                      [(1.5e-6, 0.5e-3, 1.0e-6, 7.6e-6), (8.6e-6, 0.2e-3, slow, 14.7e-6),
+                       (24.7e-6, far, 1.2e-6, None)])
     post.startup()
     values = figures(capsys.readouterr().out)
     assert values["settle_us"] == pytest.approx(2.0, abs=0.02)
     assert values["rep_release_mv"] == pytest.approx(2.5, rel=1e-3)
 
 
-def test_startup_unsettled_run_prints_its_length(tmp_path, monkeypatch, capsys):
+def test_startup_unsettled_release_prints_its_window(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for run in post.STARTUP_RUNS:
-        write_startup(tmp_path / f"startup_{'_'.join(run)}.raw", 1.5e-6, 0.0, 9e-6)
+    for point in ("0.30", "0.50"):
+        write_startup(tmp_path / f"startup_{point}.raw", [(1.5e-6, 0.0, 9e-6, 7.6e-6), (8.6e-6, 0.0, 1e-6, None)])
     post.startup()
-    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(6.0, abs=0.01)
+    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(6.1, abs=0.01)
 
 
-def test_startup_release_after_a_reset_during_operation(tmp_path, monkeypatch, capsys):
-    # RESET_B high, then low from 0.1 us: the release is the last rising edge, not the first sample
+def test_startup_never_released_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for k, run in enumerate(post.STARTUP_RUNS):
-        write_startup(tmp_path / f"startup_{'_'.join(run)}.raw", 1.1e-6 + k * 1e-6, 1.5e-3 if k == 2 else 0.0,
-                      1.2e-6, asserted=0.1e-6)
-    post.startup()
-    values = figures(capsys.readouterr().out)
-    assert values["settle_us"] == pytest.approx(1.2, abs=0.02)
-    assert values["rep_release_mv"] == pytest.approx(1.5, rel=1e-3)
+    t = np.linspace(0, 5e-6, 50)
+    zero = np.zeros_like(t)
+    for point in ("0.30", "0.50"):
+        make_cases.write_ascii(str(tmp_path / f"startup_{point}.raw"),
+                               ["time", "v(vctrl)", "v(xdut.rep)", "v(xdut.x)", "v(xdut.vgp)", "v(xdut.vbp)",
+                                "v(reset_b)"], [t, zero + 0.4, zero + 0.4, zero + 0.4, zero, zero, zero])
+    with pytest.raises(post.BenchError):
+        post.startup()

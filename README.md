@@ -193,13 +193,32 @@ and fanout violations, 0 netlist differences, setup slack 0.611 ns (slow) and ho
 ## Real-number model
 
 model/mimic_pump.sv is a real-number SystemVerilog model of the macro (REF, FB, RESET_B and RANGE
-in, VCTRL out as a real). Its parameters come from a text file that the bench `model` writes at
-each corner and range from block simulations of the same netlists: the pump's currents over VCTRL
-from 0 V to VDD, the loop filter fitted to mp_lpf's admittance, the replica servo's time constant
-from its loop crossover, each pair's switching times at the steering gates of slice 1 at -10, 0
-and +10 ps of skew, and the charge at zero skew that the currents and widths leave out. The bench
-runs the spo search on the transistors and the same search on the model in Icarus, and prints
-model.spo_error_ps. doc/datasheet.md gives the model's figures and how to use it.
+in, VCTRL out as a real). It carries the spike filter's inner node SN, the control node and the
+hold node X as state: the pump's steady currents steer into SN or X at the pair switching times,
+each cycle's switching currents beyond them are played into SN and X with their measured time
+shape, the pairs share charge between SN and their source nodes (which follow X through the
+parked switches), mp_ubuf drives X from VCTRL through its fitted admittance, and R1, C12 and the
+loop filter are integrated from their state equations. Every parameter comes from a block bench
+that the bench `model` runs at the row's corner and range, and none from a run of the whole
+macro on its filter:
+
+| parameter | block bench | what it gives |
+|---|---|---|
+| up, dn, idle tables | mp_bias + mp_core + mp_ubuf, UP and DN held, VCTRL swept 0 V to VDD (DC) | the pump's currents over VCTRL |
+| r_zero, c_series, c_shunt | mp_lpf, AC, fitted | the loop filter |
+| r_spike, c_spike, c_sn, c_out, c_x, source_lag | mp_core idle with OUT and X held, AC to 50 GHz with OUT and X driven in turn, fitted | R1, C12, the core's capacitances, and the source nodes' lag behind X (their R-C branch at X) |
+| c_x, c_feed, buffer_offset, direct_*, pole | mp_ubuf with mp_bias, X held and driven, INP held and driven (AC and operating point), fitted with two poles | the buffer's output admittance, its drive from VCTRL and its offset current |
+| servo_tau | mp_bias + mp_core + mp_ubuf, VCTRL held at 0.40 V, loop broken at VGPA/VGP (AC) | the replica servo's time, 1 / (2 pi f_c) |
+| up_on_delay, dn_on_delay, off | routed PFD driving mp_core, OUT and X held at 0.40 V, one transient: skews of -10, 0 and +10 ps | pair on delays and pulse widths at the steering gates |
+| excess_sn, excess_x, held_apart | the same transient: switch currents into SN and X (from the held sources' currents and the spike filter's charge) less the steady currents over the widths, at -10, 0 and +10 ps | each cycle's switching charge with its time shape, and X - SN as that bench has it |
+| share_sn, share_x | the same transient with X's source 1 mV above and 1 mV below OUT | the change of the switch currents per volt of X above SN over the cycle |
+
+The bench runs the spo bench's search on the transistors (one settled pass 10 ps either side of
+zero skew, with its bracket check), the same search on the model in Icarus, and prints
+model.spo_error_ps. It also prints the model's charge per cycle with VCTRL and X held (a compile
+of the testbench with HOLD set) against the held transient at each of its skews (held_error_fc),
+and the model's ripple on VCTRL at its zero-charge skew (ripple_mv), to be read beside the ripple
+bench. doc/datasheet.md says how to use the model.
 
 Records run outside CI and write their result under build/records. Each runs on the schematic
 netlists, or with `CORE=extracted` on the drawn core's extracted netlist (the target first runs
