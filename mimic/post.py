@@ -47,18 +47,17 @@ def mismatch():
 
 
 def releases(t, reset):
-    """(release, end of its window) for every rising edge of RESET_B, each window ending at
-    the next falling edge or at the end of the run."""
-    level = reset.max() / 2
-    high = reset > level
+    """(release, end of its window) for every rising edge of RESET_B, each window ending where
+    RESET_B starts to fall again or at the end of the run."""
+    high = reset > reset.max() / 2
     rises = np.nonzero(high[1:] & ~high[:-1])[0] + 1
-    falls = np.nonzero(~high[1:] & high[:-1])[0] + 1
     if not high[-1] or rises.size == 0:
         raise BenchError(f"RESET_B ends at {reset[-1]:.3f} V or never rises: never released")
     found = []
     for rise in rises:
-        after = falls[falls > rise]
-        found.append((int(rise), int(after[0]) if after.size else t.size))
+        full = rise + int(np.argmax(reset[rise:] >= 0.99 * reset.max()))
+        leaving = np.nonzero(reset[full:] < 0.99 * reset.max())[0]
+        found.append((int(rise), full + int(leaving[0]) if leaving.size else t.size))
     return found
 
 
