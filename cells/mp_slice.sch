@@ -15,15 +15,17 @@ C {ipin.sym} 40 -1020 0 0 {name=p8 lab=DNB}
 C {ipin.sym} 40 -980 0 0 {name=p9 lab=EN}
 C {iopin.sym} 40 -940 0 0 {name=p10 lab=SN}
 C {iopin.sym} 40 -900 0 0 {name=p11 lab=X}
-T {One range slice: gate drivers and the up and down steering pairs of one 25 uA unit} 40 -1420 0 0 0.30 0.30 {}
-T {EN low holds the slice idle with both currents on X, so only active slices switch charge.} 40 -1385 0 0 0.18 0.18 {}
-T {Each pair's gates come from UP or DN alone through a cross-coupled NAND pair, so the switch that} 40 -1363 0 0 0.18 0.18 {}
-T {turns on always leads the one that turns off by one NAND delay, whatever the PFD's complementary} 40 -1341 0 0 0.18 0.18 {}
-T {outputs do. The PFD's mismatch then reaches the pump only as pulse width, not as switched charge.} 40 -1319 0 0 0.18 0.18 {}
+T {One range slice: gate drivers and the up and down steering pairs of one 25 uA unit} 40 -1464 0 0 0.30 0.30 {}
+T {EN low holds the slice idle with both currents on X, so only active slices switch charge.} 40 -1429 0 0 0.18 0.18 {}
+T {Each pair's gates come from UP or DN alone through a cross-coupled NAND pair, so the switch that} 40 -1407 0 0 0.18 0.18 {}
+T {turns on always leads the one that turns off by one NAND delay, whatever the PFD's complementary} 40 -1385 0 0 0.18 0.18 {}
+T {outputs do. The PFD's mismatch then reaches the pump only as pulse width, not as switched charge.} 40 -1363 0 0 0.18 0.18 {}
+T {The devices that start a pulse are wide and those that end it narrow. A node still settling when} 40 -1319 0 0 0.18 0.18 {}
+T {a short pulse ended made the end's delay, and so the charge per cycle, grow with the pulse width.} 40 -1297 0 0 0.18 0.18 {}
 T {GUP and GUB from UP} 560 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1100 0 0 {name=MU1
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -34,9 +36,10 @@ C {lab_pin.sym} 580 -1100 0 0 {name=l_MU1_g lab=UP}
 C {lab_pin.sym} 620 -1070 2 0 {name=l_MU1_s lab=SU1}
 C {lab_pin.sym} 620 -1100 2 0 {name=l_MU1_b lab=VSS}
 T {NAND with EN: idle slice holds N high} 670 -1112 0 0 0.20 0.20 {}
+T {MU1, MU2 3u: N settles low within the shortest pulse} 670 -1090 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -940 0 0 {name=MU2
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -48,7 +51,7 @@ C {lab_pin.sym} 620 -910 2 0 {name=l_MU2_s lab=VSS}
 C {lab_pin.sym} 620 -940 2 0 {name=l_MU2_b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -780 0 0 {name=MU3
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -58,9 +61,10 @@ C {lab_pin.sym} 620 -810 2 0 {name=l_MU3_s lab=VDD}
 C {lab_pin.sym} 580 -780 0 0 {name=l_MU3_g lab=UP}
 C {lab_pin.sym} 620 -750 2 0 {name=l_MU3_d lab=NU}
 C {lab_pin.sym} 620 -780 2 0 {name=l_MU3_b lab=VDD}
+T {MU3, MU4 1u: light load on UP; only the end waits on them} 670 -792 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -620 0 0 {name=MU4
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -85,7 +89,7 @@ C {lab_pin.sym} 620 -460 2 0 {name=l_MU5_b lab=VSS}
 T {A: in phase with the input} 670 -472 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MU6
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -95,10 +99,11 @@ C {lab_pin.sym} 620 -330 2 0 {name=l_MU6_s lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l_MU6_g lab=NU}
 C {lab_pin.sym} 620 -270 2 0 {name=l_MU6_d lab=AU}
 C {lab_pin.sym} 620 -300 2 0 {name=l_MU6_b lab=VDD}
+T {6u: A settles high within the shortest pulse} 670 -312 0 0 0.20 0.20 {}
 T {cross-coupled NAND pair} 960 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1100 0 0 {name=MU7
 l=0.13u
-w=4u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -109,9 +114,10 @@ C {lab_pin.sym} 980 -1100 0 0 {name=l_MU7_g lab=NU}
 C {lab_pin.sym} 1020 -1070 2 0 {name=l_MU7_s lab=SU2}
 C {lab_pin.sym} 1020 -1100 2 0 {name=l_MU7_b lab=VSS}
 T {GUP = nand(N, GUB): rises first} 1070 -1112 0 0 0.20 0.20 {}
+T {MU7, MU8 3u: their break delay at the end sets the offset} 1070 -1090 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -940 0 0 {name=MU8
 l=0.13u
-w=4u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -123,7 +129,7 @@ C {lab_pin.sym} 1020 -910 2 0 {name=l_MU8_s lab=VSS}
 C {lab_pin.sym} 1020 -940 2 0 {name=l_MU8_b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -780 0 0 {name=MU9
 l=0.13u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -133,6 +139,7 @@ C {lab_pin.sym} 1020 -810 2 0 {name=l_MU9_s lab=VDD}
 C {lab_pin.sym} 980 -780 0 0 {name=l_MU9_g lab=NU}
 C {lab_pin.sym} 1020 -750 2 0 {name=l_MU9_d lab=GUP}
 C {lab_pin.sym} 1020 -780 2 0 {name=l_MU9_b lab=VDD}
+T {6u: GUP settles high within the shortest pulse} 1070 -792 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -620 0 0 {name=MU10
 l=0.13u
 w=3u
@@ -147,7 +154,7 @@ C {lab_pin.sym} 1020 -590 2 0 {name=l_MU10_d lab=GUP}
 C {lab_pin.sym} 1020 -620 2 0 {name=l_MU10_b lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -460 0 0 {name=MU11
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -158,9 +165,10 @@ C {lab_pin.sym} 980 -460 0 0 {name=l_MU11_g lab=AU}
 C {lab_pin.sym} 1020 -430 2 0 {name=l_MU11_s lab=SU3}
 C {lab_pin.sym} 1020 -460 2 0 {name=l_MU11_b lab=VSS}
 T {GUB = nand(A, GUP): falls after GUP rises} 1070 -472 0 0 0.20 0.20 {}
+T {MU11, MU12 6u: GUB settles low within the shortest pulse} 1070 -450 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MU12
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -197,7 +205,7 @@ C {lab_pin.sym} 1020 20 2 0 {name=l_MU14_b lab=VDD}
 T {GDN and GDB from DN} 1460 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1100 0 0 {name=MD1
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -209,7 +217,7 @@ C {lab_pin.sym} 1520 -1070 2 0 {name=l_MD1_s lab=SD1}
 C {lab_pin.sym} 1520 -1100 2 0 {name=l_MD1_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -940 0 0 {name=MD2
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -221,7 +229,7 @@ C {lab_pin.sym} 1520 -910 2 0 {name=l_MD2_s lab=VSS}
 C {lab_pin.sym} 1520 -940 2 0 {name=l_MD2_b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -780 0 0 {name=MD3
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -233,7 +241,7 @@ C {lab_pin.sym} 1520 -750 2 0 {name=l_MD3_d lab=ND}
 C {lab_pin.sym} 1520 -780 2 0 {name=l_MD3_b lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -620 0 0 {name=MD4
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -257,7 +265,7 @@ C {lab_pin.sym} 1520 -430 2 0 {name=l_MD5_s lab=VSS}
 C {lab_pin.sym} 1520 -460 2 0 {name=l_MD5_b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MD6
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -270,7 +278,7 @@ C {lab_pin.sym} 1520 -300 2 0 {name=l_MD6_b lab=VDD}
 T {cross-coupled NAND pair} 1860 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -1100 0 0 {name=MD7
 l=0.13u
-w=4u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -282,7 +290,7 @@ C {lab_pin.sym} 1920 -1070 2 0 {name=l_MD7_s lab=SD2}
 C {lab_pin.sym} 1920 -1100 2 0 {name=l_MD7_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -940 0 0 {name=MD8
 l=0.13u
-w=4u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -294,7 +302,7 @@ C {lab_pin.sym} 1920 -910 2 0 {name=l_MD8_s lab=VSS}
 C {lab_pin.sym} 1920 -940 2 0 {name=l_MD8_b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -780 0 0 {name=MD9
 l=0.13u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -318,7 +326,7 @@ C {lab_pin.sym} 1920 -590 2 0 {name=l_MD10_d lab=GDN}
 C {lab_pin.sym} 1920 -620 2 0 {name=l_MD10_b lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -460 0 0 {name=MD11
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -330,7 +338,7 @@ C {lab_pin.sym} 1920 -430 2 0 {name=l_MD11_s lab=SD3}
 C {lab_pin.sym} 1920 -460 2 0 {name=l_MD11_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -300 0 0 {name=MD12
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -467,7 +475,7 @@ C {lab_pin.sym} 3020 -620 2 0 {name=l_MKD_b lab=VSS}
 T {gate loads on UPB and DNB} 3460 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -1100 0 0 {name=MLU1
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -480,7 +488,7 @@ C {lab_pin.sym} 3520 -1100 2 0 {name=l_MLU1_b lab=VSS}
 T {the PFD sees equal loads on its four outputs} 3570 -1112 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -940 0 0 {name=MLU2
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -492,7 +500,7 @@ C {lab_pin.sym} 3520 -910 2 0 {name=l_MLU2_d lab=VDD}
 C {lab_pin.sym} 3520 -940 2 0 {name=l_MLU2_b lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -780 0 0 {name=MLD1
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -504,7 +512,7 @@ C {lab_pin.sym} 3520 -750 2 0 {name=l_MLD1_s lab=VSS}
 C {lab_pin.sym} 3520 -780 2 0 {name=l_MLD1_b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -620 0 0 {name=MLD2
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -21,10 +21,12 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 SHORT = 0.13
 SWITCH_W, SWITCH_FINGERS = 6, 1
 DUMMY_W = 4
-INPUT_N, INPUT_P = 2, 2
-INVERTER_N, INVERTER_P = 2, 4
-LATCH_N, LATCH_P = 4, 3
-LOAD_W = 2
+INPUT_N, INPUT_P = 3, 1
+INVERTER_N, INVERTER_P = 2, 6
+# latch: wide where a pulse starts, narrow where it ends
+LEADING_N, LEADING_P = 6, 6
+TRAILING_N, LATCH_P = 3, 3
+LOAD_N, LOAD_P = INPUT_N, INPUT_P
 
 # replica switches and spike filter
 REPLICA_W, REPLICA_FINGERS = 6, 1
@@ -545,30 +547,31 @@ def half_slice():
              ("nmos", INPUT_N, SHORT, 1, "UP", "SU1", "NU"),
              ("nmos", DUMMY_W, SHORT, 1, "NU", "SN", "SN"),
              ("nmos", SWITCH_W, SHORT, SWITCH_FINGERS, "GUP", "SN", "IUP"),
-             ("nmos", LATCH_N, SHORT, 1, "NU", "GUP", "SU2"),
-             ("nmos", LATCH_N, SHORT, 1, "GUB", "SU2", "VSS"),
+             ("nmos", TRAILING_N, SHORT, 1, "NU", "GUP", "SU2"),
+             ("nmos", TRAILING_N, SHORT, 1, "GUB", "SU2", "VSS"),
              middle,
-             ("nmos", LATCH_N, SHORT, 1, "GUP", "VSS", "SU3", side),
-             ("nmos", LATCH_N, SHORT, 1, "AU", "SU3", "GUB", side),
+             ("nmos", LEADING_N, SHORT, 1, "GUP", "VSS", "SU3", side),
+             ("nmos", LEADING_N, SHORT, 1, "AU", "SU3", "GUB", side),
              ("nmos", SWITCH_W, SHORT, SWITCH_FINGERS, "GUB", "X", "IUP", side),
              ("nmos", DUMMY_W, SHORT, 1, "AU", "X", "X", side),
              ("nmos", INVERTER_N, SHORT, 1, "NU", "AU", "VSS", side),
-             ("nmos", LOAD_W, SHORT, 1, "UPB", "VSS", "VSS", side)]
+             ("nmos", LOAD_N, SHORT, 1, "UPB", "VSS", "VSS", side)]
     upper = [("pmos", INPUT_P, SHORT, 1, "EN", "NU", "VDD"),
              ("pmos", INPUT_P, SHORT, 1, "UP", "VDD", "NU"),
              opening,
-             ("pmos", LATCH_P, SHORT, 1, "NU", "GUP", "VDD"),
+             ("pmos", LEADING_P, SHORT, 1, "NU", "GUP", "VDD"),
              ("pmos", LATCH_P, SHORT, 1, "GUB", "VDD", "GUP"),
              middle,
              ("pmos", LATCH_P, SHORT, 1, "GUP", "GUB", "VDD", side),
              ("pmos", LATCH_P, SHORT, 1, "AU", "VDD", "GUB", side),
              opening,
              ("pmos", INVERTER_P, SHORT, 1, "NU", "AU", "VDD", side),
-             ("pmos", LOAD_W, SHORT, 1, "UPB", "VDD", "VDD", side)]
+             ("pmos", LOAD_P, SHORT, 1, "UPB", "VDD", "VDD", side)]
     # Keep IUP off the gate tracks (next to GUP and GUB it put 1.9 fF from each gate on the source
-    # node and moved the offset by -15 ps, extracted), UP off UPB (10.6 fF), and the PFD buses
-    # away from SN and X behind the quiet EN track.
-    tracks = ["UP", "NU", "GUP", "GUB", "AU", "UPB", "EN", "IUP", "SN", "X"]
+    # node and moved the offset by -15 ps, extracted), UP off UPB (10.6 fF) and off NU (3.7 fF a
+    # slice, whose kick made UP's falling edge depend on the pulse width), and the PFD buses away
+    # from SN and X behind the quiet EN track.
+    tracks = ["UPB", "NU", "GUB", "AU", "GUP", "UP", "EN", "IUP", "SN", "X"]
     inner = ["NU", "GUP", "IUP", "GUB", "AU"]
     series = ["SU1", "SU2", "SU3"]
 

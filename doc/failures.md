@@ -110,16 +110,34 @@ Revisions of attempt 3, each measured before it was kept:
 - Kept: one 6 um finger per switch (replica copies the same), 4 um dummies and R1 of 8u x 6u rppd (222 ohm): ripple 3.10 mV at ff_hot, spo -5.8 / +1.5 ps and slope error 6.5 / 9.2 % at tt, startup 2.9 us and mismatch 0.084 % at ss_cold (scratch runs, schematic).
 
 ## mp_core layout: gate tracks beside the source feed
-The first drawn core ran each slice's IUP (and IDN) feed on an M2 track between the GUP and GUB tracks, meant to take their opposite edges alike. Extracted, each gate put 1.9 fF on the source node, and the make-before-break edges are 70 ps apart, so the charge went to SN on one edge and to X on the other: spo at tt moved from -7.1 to -24.7 ps (25 uA) and from +0.6 to -14.7 ps (100 uA), and the six mismatch samples read -37.7 to -7.0 ps (25 uA). Grounding, in a copy of the extracted netlist, every coupling capacitor of the source nodes took the shift away (-2.2 fC per cycle at 100 uA); grounding those of SN and X, of the drive nets alone, or of UPB and DNB did not. UP also ran beside UPB (10.6 fF). The tracks are now UP, NU, GUP, GUB, AU, UPB, EN, IUP, SN, X: the source feed sits between the quiet EN and SN tracks (1.0 to 1.3 fF left from the devices themselves) and UPB is away from UP. With the 6 um switches the extracted spo at tt reads -0.66 ps (25 uA) and +3.5 ps (100 uA), and ripple 2.67 mV (tt) and 2.85 mV (ff_hot) (signoff sim, extracted core).
+The first drawn core ran each slice's IUP (and IDN) feed on an M2 track between the GUP and GUB tracks, meant to take their opposite edges alike. Extracted, each gate put 1.9 fF on the source node, and the make-before-break edges are 70 ps apart, so the charge went to SN on one edge and to X on the other: spo at tt moved from -7.1 to -24.7 ps (25 uA) and from +0.6 to -14.7 ps (100 uA), and the six mismatch samples read -37.7 to -7.0 ps (25 uA). Grounding, in a copy of the extracted netlist, every coupling capacitor of the source nodes took the shift away (-2.2 fC per cycle at 100 uA); grounding those of SN and X, of the drive nets alone, or of UPB and DNB did not. UP also ran beside UPB (10.6 fF). The tracks were then UP, NU, GUP, GUB, AU, UPB, EN, IUP, SN, X, so the source feed sat between the quiet EN and SN tracks (1.0 to 1.3 fF left from the devices themselves) and UPB away from UP. The slope entry below changed the order again and kept both rules. With the 6 um switches the extracted spo at tt reads -0.66 ps (25 uA) and +3.5 ps (100 uA), and ripple 2.67 mV (tt) and 2.85 mV (ff_hot) (signoff sim, extracted core).
 
 ## mp_core layout: slope error of the extracted core (open)
-Extracted, the charge per cycle grows faster with skew than the range current: slope error 24.2 % (25 uA) and 62.2 % (100 uA) at tt, against 6.5 and 9.2 % on the schematic. The pulse-width difference at the switch gates grows by 30.5 ps for 20 ps of skew (schematic 21.5 ps): the slices' falling edge runs through four gates in 285 to 295 ps once the wiring is on, and that delay shifts by -3 ps (up) and +6 ps (down) between skews of -24 and -4 ps, while the PFD's own outputs gain 1.16 (schematic 1.07) under the heavier bus. Grounding every coupling capacitor of the core brought the gain to 1.26 and the slope to 129 uA at 100 uA, so both the added load and the coupling take part. Faster local drivers (larger NAND, inverter and latch devices) are the next step; they widen the slice, which must still fit over the arrays. The row stays in signoff/pending with its figures.
+Extracted, the charge per cycle grew faster with skew than the range current: slope error 24.2 % (25 uA) and 62.2 % (100 uA) at tt, against 6.5 and 9.2 % on the schematic. The pulse-width difference at the switch gates grew by 30.5 ps for 20 ps of skew (schematic 21.5 ps): the slices' falling edge ran through four gates in 285 to 295 ps once the wiring was on, and that delay shifted by -3 ps (up) and +6 ps (down) between skews of -24 and -4 ps, while the PFD's own outputs gained 1.16 (schematic 1.07) under the heavier bus. Grounding every coupling capacitor of the core brought the gain to 1.26 and the slope to 129 uA at 100 uA, so both the added load and the coupling take part. With the routed PFD the four corners read 15.6 to 24.0 % (25 uA) and 31.5 to 43.9 % (100 uA), and +17.3 % and +35.1 % at tt. The row stays in signoff/pending until it is met or three attempts on the extracted core are recorded.
+
+Attempt 1, faster leading edge in the slices (kept). Scratch runs of the spo deck on the extracted core (three cycles, slice 1 probed, tt) showed where the width dependence came from. The shortest pulse, set by the PFD's reset overlap, is about 280 ps at tt, and the slice took 215 ps from UP to GUP and 273 ps to GUB, so GUB was still falling and GUP still rising when UP fell. NU, on the track next to UP (3.7 fF a slice), was still falling too and held UP below VDD by an amount that depended on the pulse width. Between skews of -4.4 and +15.6 ps (100 uA) the delay from UP's fall to GUP's moved by +3.5 ps and that from DN to GDN by -2.6 ps, all of it already at NU and ND.
+
+The devices that start a pulse were widened and those that end it narrowed, so that every node settles within the shortest pulse without more gate load on UP: the NAND's NMOS 3 um (from 2), its PMOS 1 um (from 2), the inverter's PMOS 6 um (from 4), MU9 6 um (from 3), MU11 and MU12 6 um (from 4), and MU7 and MU8 3 um (from 4). The UPB and DNB loads follow the NAND's inputs (3 and 1 um). The tracks are now UPB, NU, GUB, AU, GUP, UP, EN, IUP, SN, X, which leaves 1.6 fF a slice between UP and NU and keeps IUP between EN and SN. The offset moves with the sizes, so they were chosen against it as well: 6 um leading-edge latch devices alone moved it by +24 ps (100 uA), and MU7 and MU8 move it by about -12 ps per um narrower (25 uA) because they set the trailing make-before-break delay (scratch runs). UP to GUP now takes 150 ps on the leading edge and 432 ps on the trailing one, and between the same skews the trailing delays move by +0.6 ps (up) and +0.2 ps (down). The devices stay single fingers, so each half of the band grew 2 um taller and no wider (the band still ends at x = 197.87 um).
+
+The figures below come from `signoff sim signoff/mimic_pump.toml spo --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2` on the extracted core, the slope error signed from the fine pass's two charges.
+
+| corner | offset, 25 uA | slope error, 25 uA | offset, 100 uA | slope error, 100 uA |
+|---|---|---|---|---|
+| tt, before | +0.15 ps | +17.3 % | +5.94 ps | +35.1 % |
+| tt | -4.96 ps | +11.2 % | +4.95 ps | +13.3 % |
+| ss_cold | -0.15 ps | +12.7 % | +8.13 ps | +13.0 % |
+| ss_hot | -6.32 ps | +11.9 % | +2.75 ps | +21.7 % |
+| ff_hot | -5.62 ps | +13.2 % | +7.18 ps | +0.8 % |
+
+Every point improved. On the same extracted core the ripple bench reads 3.18 mV at tt and 3.28 mV at ff_hot (2.67 and 2.85 mV before), the function bench 3.66 % (25 uA) and 10.04 % (100 uA) at tt and at most 14.53 % over the corners (ss_hot, 100 uA, against 11.4 % before), the power bench 1.047 mW at tt, and `signoff run signoff/mp_core.toml` passes DRC and LVS with 0.45 % mismatch. The function error grew because the trailing make-before-break overlap (GUB up to GUP down) is now 81 ps instead of 56 ps, and during it both switches of a pair join SN to X.
+
+What remains is the PFD's own outputs. UP rises in about 145 ps (20 to 80 %) at tt and 230 ps at ss_hot and has not reached VDD when the shortest pulse ends, so the width difference at UP and DN grows 1.19 (tt) and 1.22 (ss_hot) times as fast as the skew, and the slices now add only 0.02 to 0.03 to that at the switch gates (scratch runs, 100 uA). In a copy of the extracted netlist, taking away the coupling of UP and DN to RANGE, VDD and VSS, or to NU and ND, brought the scratch estimate at ss_hot, 100 uA from 20 % to 5 or 6 %. Less wiring capacitance on the UP and DN buses is the next step.
 
 ## Records: the review runs' PFD variants simulated the stock PFD
 The first `make review-runs` on this design read +2.31 ps for the buf_4 and the buf_1 drivers alike, the same as the design as drawn (ss_cold, 25 uA, extracted core). The variant wrote its changed PFD netlist into the run folder, but the folder's cells.spice already held the stock PFD, and the deck read only cells.spice. The same run stopped at the C_X variants, whose search string no longer matched mp_ubuf's netlist. The variant now replaces the PFD in cells.spice and fails unless it replaced it exactly once, and the C_X change fails unless it finds mp_ubuf's one 63 x 63 um capacitor.
 
 ## Slices with slow PFD edges: a dead zone (open)
-R9's review run with the PFD's four drivers as buf_1 (edges about doubled) failed the spo bench at ss_cold in the 25 uA range: the net charge per cycle did not rise between skews of -10 and +10 ps (slope -7.7 nA against the 25 uA range current; extracted core, `make review-runs SEEDS=6,25 CORE=extracted`). With buf_4 the offset was +2.66 ps against +2.31 ps with the drawn buf_2. Each slice regenerates its edges from UP or DN through a local gate and a cross-coupled NAND pair; with slow input edges the up and down chains likely no longer keep the small pulse-width difference, which is the dead zone that S3 guards. Not mended: the drawn PFD's buf_2 drivers do not show it, and the faster slice drivers named in the slope entry above are the next step for both.
+R9's review run with the PFD's four drivers as buf_1 (edges about doubled) failed the spo bench at ss_cold in the 25 uA range: the net charge per cycle did not rise between skews of -10 and +10 ps (slope -7.7 nA against the 25 uA range current; extracted core, `make review-runs SEEDS=6,25 CORE=extracted`). With buf_4 the offset was +2.66 ps against +2.31 ps with the drawn buf_2. Each slice regenerates its edges from UP or DN through a local gate and a cross-coupled NAND pair; with slow input edges the up and down chains likely no longer keep the small pulse-width difference, which is the dead zone that S3 guards. Not mended: the drawn PFD's buf_2 drivers do not show it, and the faster slice drivers named in the slope entry above are the next step for both. With the slices of attempt 1 in the slope entry the same buf_1 PFD no longer leaves a dead zone, but the opposite (scratch run of the spo deck, ss_cold, 25 uA, three cycles, extracted core). UP and DN reach only 0.94 to 0.96 V there, the old slice's GUP rose to 0.37 to 0.57 V and its charge per cycle stayed within 0.001 fC of zero, while the new slice's gates swing fully and the charge went from -0.94 to +0.90 fC between -10 and +10 ps, 3.7 times the range current's slope, because NU's low level now follows UP's height. The drawn buf_2 PFD reaches 1.10 to 1.16 V, where this does not arise.
 
 ## mp_pfd routed: the 100 uA offset moved by +4 to +6 ps
 With the routed PFD's wiring (27 nets, 42.8 fF from the stock flow's SPEF) in its SPICE, the spo bench moved from -1.15 to +4.90 ps over the corners and ranges to -0.85 to +9.44 ps (signoff runs, extracted core). The 25 uA range moved by less than 1 ps and the 100 uA range by +4 to +6 ps (tt +5.94 ps, ss_cold +9.44 ps). At tt the model bench reads an injected charge of -0.63 fC per cycle in the 100 uA range against +0.03 fC at 25 uA, so the 100 uA offset is charge that the pulse widths and currents do not account for. No run without the wiring was made with the model bench, so the share of the change in each term is not known. The row still holds with 2.6 ps to spare at ss_cold, but spo_mismatch now has two samples out (+14.9 and +14.6 ps at 100 uA, against one at +13.3 ps before). The charge slope improved at the same time (spo_slope 15.6 to 43.9 %, against 22.9 to 70.8 %). The routing is the stock flow's, with every cell and net don't-touch, and was not changed to balance it.
