@@ -82,9 +82,10 @@ def static_currents(folder):
 def run(job):
     block, range_100u, seed, folder = job
     prepare(folder, block, seed, range_100u)
+    # a seed makes the spo bench take the sample's search, one settled pass with its bracket check
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_RANGE_100U=str(range_100u),
                        SIGNOFF_HEADER=str(folder / "header.spice"),
-                       SIGNOFF_NETLIST=str(folder / "cells.spice"))
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_SEED=str(seed))
     result = subprocess.run([sys.executable, "-m", "mimic.spo"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     (folder / "spo.log").write_text(result.stdout + result.stderr)
