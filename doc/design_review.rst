@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work (findings R1 to R9), and a second review of the
 plan and the specification brought three more cases (S1 to S3). Findings R10 to R14 came after
-the first landing, from one reviewer's pass and a closed-loop run. Each case held for the plan
+the first landing, from one reviewer's pass and a closed-loop run, and R15 to R30 from a third
+review of the landed design (three reviewers' passes and runs) and of the plan's next steps. Each case held for the plan
 or the design as it stood at the time.
 
 The table gives each finding once, with the test or run that covers it, or "not yet" with the
@@ -220,6 +221,123 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        the twelve spo_mismatch samples, each two passes at 5 ps steps) and the model fault's spo
        runs take most of it; none of them was shortened, since each step, cycle count and
        settling test is set from the accuracy that its row needs.
+
+   * - R15
+     - The model's offset was fitted to the figure it is compared with: the injected charge was
+       the macro's own zero-skew charge less the model's, and the pair delays came from the spo
+       search's runs.
+     - high
+     - Every model parameter comes from a block bench (README, "Real-number model"). The
+       difference between a held and a filter-loaded VCTRL comes out of the model's own nodes
+       SN, VCTRL and X, and its sharing of charge between SN and the source nodes.
+     - Row ``model_spo`` at every corner and range: TBD_MODEL_SPO (model against the extracted
+       core, signoff run). Pytest case ``test_one_event_charge_moves_the_offset``: 0.1 fC more
+       on each turn-on of the held bench's switching currents moves the model's offset by
+       -4.0 ps at 25 uA. The three attempts at the sharing are in ``doc/failures.md``.
+   * - R16
+     - RESET_B shorted mp_ramp's inputs, REP and VCTRL, so the replica's imbalance ran VCTRL
+       out of the window (0.660 V after 10 us from 0.40 V at tt).
+     - high
+     - The reset holds REP at X through a transmission gate (mp_ramp's port PARK) and no longer
+       touches VCTRL.
+     - Own row ``hold``: VCTRL's drift over 10 us with RESET_B low, on its filter and the VCO
+       input, from 0.30 and 0.50 V: TBD_HOLD (extracted core, signoff run).
+   * - R17
+     - pm_buffer held the buffer's input with a source, while in the macro X reaches VCTRL
+       through the spike filter; both margin benches ran at 0.40 V only.
+     - medium
+     - Both loops are broken inside the macro with VCTRL on its filter (its DC level set through
+       1 Gohm, trimmed for the core's leakage). The buffer's loop is broken at its output pin,
+       since with the path through C12, R1 and the filter closed around the buffer the return
+       ratio at INM starts at 180 deg.
+     - Rows ``pm_buffer`` and ``pm_replica`` at 0.30, 0.40 and 0.50 V, every corner and range,
+       lowest margin judged, crossover printed: TBD_PM (extracted core, signoff run).
+   * - R18
+     - The slope guard printed an absolute error, so a partial dead zone read like a steep
+       slope, and the search accepted a crossing that no run bracketed.
+     - high
+     - spo prints the signed slope error. The settled pass must straddle zero charge, or a
+       third run is made beyond the extrapolated crossing, and the bench fails if that does
+       not bracket it either.
+     - Own rows ``spo_gain_low`` (at least -15 %, gating) and ``spo_slope`` (at most +15 %):
+       TBD_SLOPE (extracted core, signoff run). Pytest cases in ``tests/test_search.py``: a
+       partial dead zone reads -40 %, a crossing beyond the pass gets its third run, a third run
+       that does not bracket fails, a falling charge fails, runs that stop at six cycles or go
+       on to ten, and a garbled raw header; ``test_zero_crossing_order_of_points`` now uses
+       three points off a line in both orders.
+   * - R19
+     - The model fault was caught only by the eight spo searches and moved only a fitted number.
+     - medium
+     - tests/faults/fault_circuit_model.patch draws slice 1's main down source with four fingers
+       instead of five, in schematic and layout alike.
+     - The mismatch row catches it at every corner and range (21.5 to 21.8 % at 25 uA, 5.1 to
+       5.4 % at 100 uA on the patched copy, extracted core). The model's down table at 0.40 V
+       moves from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) at tt.
+   * - R20
+     - The layout's centroid check read the script's own list of names and places.
+     - medium
+     - Not yet: the check from the drawn connectivity comes with the drawn macro.
+     - Not yet.
+   * - R21
+     - In the 25 uA range the one steering unit sat 10 um from the replica's centroid.
+     - medium
+     - Not yet: a new unit order comes with the drawn macro.
+     - Not yet; the check of R20 will print each range's centroid distance.
+   * - R22
+     - mp_ramp's input pair had unequal well edges and no dummies.
+     - low
+     - Not yet: comes with the drawn macro.
+     - Not yet.
+   * - R23
+     - Half the core was capacitor over empty substrate.
+     - medium
+     - Not yet: MIM over the arrays comes with the drawn macro.
+     - Not yet; the core is 51,646 um2 (README).
+   * - R24
+     - Figures without their run, and failure notes in the present tense for removed devices.
+     - low
+     - Each figure in the README and the datasheet names its commit and command; the notes on
+       the 24 um and 16 um switches and the dump switches are in the past tense.
+     - Reading the documents at the next review.
+   * - R25
+     - CI ran twice its aim.
+     - medium
+     - The model fault is caught by the short mismatch row, the sample searches, the ripple's
+       and the model's transistor search take one settled pass, the settled runs go on past six
+       cycles only where they must, the model bench runs no whole-macro transient beyond its
+       search, and the small configuration runs beside the macro's.
+     - TBD_CI
+   * - R26
+     - A model with C_S sharing alone cannot reproduce the loaded offset.
+     - high
+     - The model carries SN, VCTRL and X, plays each cycle's switching currents into SN and X
+       with their time shape, and shares charge by the held bench's change per volt of X.
+     - As R15; the model's held charge per cycle against the held bench (held_error_fc) and its
+       ripple against the ripple bench (ripple_mv) are printed beside model_spo: TBD_HELD.
+   * - R27
+     - Isolating VCTRL alone would leave REP running to a rail during reset.
+     - high
+     - The reset holds REP at X.
+     - Row ``startup``, whose bench now also resets the macro during operation with VCTRL on
+       its filter at 0.30 and 0.50 V, for 1 us and for 10 us, and prints REP - VCTRL at each
+       release: TBD_STARTUP (extracted core, signoff run).
+   * - R28
+     - The calibration's comparator offset does not fit its LSB.
+     - medium
+     - Not yet: comes with the calibration (offset-cancelled sensing, steps that keep VCTRL within
+       0.1 V).
+     - Not yet.
+   * - R29
+     - Drawing the top and running spo there as well would double the offset searches.
+     - medium
+     - Not yet: with the drawn macro the models configuration lists the drawn top, and its own
+       configuration carries one short row.
+     - Not yet; the README gives the CPU minutes per bench of the last CI run.
+   * - R30
+     - The drawn macro's area targets did not add up.
+     - low
+     - The macro's target is 70,000 um2 (architecture, step 5).
+     - Not yet: the macro's area comes with the drawn macro.
 
 Records outside CI
 ------------------

@@ -143,7 +143,7 @@ def records(corner, sel, params, path):
     ranged, range_cycle = settle(skew, changed, len(skew))
     jump = np.max(np.abs(skew[changed:] - ranged))
     spur, amplitude, vpp = spur_dbc(trace)
-    os.environ["SIGNOFF_DIR"] = os.path.abspath(path)
+    os.environ.update(SIGNOFF_DIR=os.path.abspath(path), SIGNOFF_RANGE_100U=str(sel))
     window_image = model.compile_model()
     offsets = [model.model_offset(window_image, params, sel, start=volts) for volts in WINDOW_POINTS]
     return [
