@@ -128,8 +128,8 @@ crossings-record: $(RECORD_DEPS)
 review-runs: $(RECORD_DEPS)
 	$(RECORD_ENV) $(PYTHON) -m mimic.review_runs $(if $(SEEDS),--seeds $(SEEDS))
 
-spo-split: netlist
-	$(PYTHON) scripts/spo_split.py
+spo-split: $(RECORD_DEPS)
+	$(RECORD_ENV) $(PYTHON) scripts/spo_split.py $(if $(filter extracted,$(CORE)),--out build/records/spo_split_extracted)
 
 # long records on the real-number model at CORNER, its parameters from block simulations of both ranges
 model-records: $(RECORD_DEPS)

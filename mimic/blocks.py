@@ -484,24 +484,36 @@ def write_params(path, sel, tables, lpf, network, buffer, tau, held):
     up_on_delay, dn_on_delay, table = held["timing"]
     r_zero, c_series, c_shunt = lpf
     lines = [f"# model parameters, corner {os.environ.get('SIGNOFF_CORNER', '?')}, range {sel}, "
-             f"written by mimic/model.py from block benches",
-             f"vdd {supply():.6g}", f"r_zero {r_zero:.6e}", f"c_series {c_series:.6e}",
-             f"c_shunt {c_shunt:.6e}", f"r_spike {network['r_spike']:.6e}",
+             f"written by mimic/model.py from block benches; each group names its bench",
+             f"vdd {supply():.6g}",
+             "# mp_lpf, AC, fitted (lpf.sp)",
+             f"r_zero {r_zero:.6e}", f"c_series {c_series:.6e}", f"c_shunt {c_shunt:.6e}",
+             "# mp_core idle, OUT and X held and driven in turn, AC to 50 GHz, fitted (network.sp);"
+             " c_x adds mp_ubuf's own capacitance from buffer.sp",
+             f"r_spike {network['r_spike']:.6e}",
              f"c_spike {network['c_spike']:.6e}", f"c_sn {network['c_sn']:.6e}",
              f"c_out {network['c_out']:.6e}", f"c_x {network['c_x_core'] + buffer['c_buffer']:.6e}",
              f"source_lag {network['source_lag']:.6e}",
+             "# mp_ubuf with mp_bias, X and INP held and driven, AC and operating point, two poles fitted (buffer.sp)",
              f"c_feed {buffer['c_feed']:.6e}", f"buffer_offset {buffer['offset']:.6e}",
              f"direct_out {buffer['out'][0]:.6e}", f"direct_drive {buffer['drive'][0]:.6e}",
              f"buffer_poles {len(buffer['poles'])}"]
     lines += [f"pole {k} {pole:.6e} {out:.6e} {drive:.6e}" for k, (pole, out, drive)
               in enumerate(zip(buffer["poles"], buffer["out"][1], buffer["drive"][1]))]
+    lines.append("# mp_bias, mp_core and mp_ubuf, UP and DN held, VCTRL swept 0 V to VDD, DC (tables.sp)")
     for name in ("up", "dn", "idle"):
         lines += [f"{name} {sel} {k} {value:.6e}" for k, value in enumerate(tables[name])]
+    lines.append("# routed PFD driving mp_core, OUT and X held at 0.40 V, one transient (held.sp):"
+                 " pair delays and widths at the steering gates")
     lines += [f"up_on_delay {sel} {up_on_delay * 1e12:.4f}", f"dn_on_delay {sel} {dn_on_delay * 1e12:.4f}",
               f"skew_points {sel} {len(table)}"]
     for k, (skew, up_off, dn_off) in enumerate(table):
         lines.append(f"off {sel} {k} {skew * 1e12:.4f} {up_off * 1e12:.4f} {dn_off * 1e12:.4f}")
-    lines += [f"servo_tau {sel} {tau:.6e}", f"wave_step {sel} {WAVE_STEP * 1e12:.4f}",
+    lines += ["# mp_bias, mp_core and mp_ubuf, VCTRL held at 0.40 V, loop broken at VGPA/VGP, AC (servo.sp)",
+              f"servo_tau {sel} {tau:.6e}",
+              "# the held transient (held.sp): switching currents beyond the steady ones into SN and X,"
+              " and X - SN, at each skew; share_* from X's source 1 mV above and below OUT",
+              f"wave_step {sel} {WAVE_STEP * 1e12:.4f}",
               f"wave_start {sel} {WAVE_START * 1e12:.4f}", f"wave_points {sel} {WAVE_POINTS}"]
     lines += [f"wave_skew {sel} {j} {skew * 1e12:.4f}" for j, skew in enumerate(held["skews"])]
     for name in ("excess_sn", "excess_x", "held_apart"):

@@ -4,7 +4,10 @@
 A record outside the sign-off (make spo-split). It runs the spo bench and a static mismatch
 deck at tt with fixed seeds, once with mismatch in every block and once for each block
 alone (mm_ok=0 on the devices of every other block), in both ranges, and prints one line a
-run and a table of spread and sigma a block. Needs the netlists of make netlist.
+run and a table of spread and sigma a block. Needs the netlists of make netlist. With
+CORE_NETLIST set (make spo-split CORE=extracted), mp_core is the drawn core's extracted
+netlist, one flat subcircuit, so its blocks take part as one: the blocks are then the PFD,
+mp_core, mp_ubuf and mp_bias.
 """
 
 import argparse
@@ -22,6 +25,8 @@ sys.path.insert(0, str(ROOT))
 from mimic import raw, record  # noqa: E402
 
 BLOCKS = ["all", "pfd", "mp_slice", "mp_sw", "mp_isrc", "mp_ubuf", "mp_ramp", "mp_bias"]
+# the extracted core is one flat subcircuit
+BLOCKS_EXTRACTED = ["all", "pfd", "mp_core", "mp_ubuf", "mp_bias"]
 DEVICE = re.compile(r"^\s*X\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 SUBCIRCUIT = re.compile(r"^\.subckt (\S+).*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -107,13 +112,15 @@ def main():
     parser.add_argument("--seeds", type=int, default=6)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--out", default="build/records/spo_split")
-    parser.add_argument("--blocks", default=",".join(BLOCKS))
+    extracted = bool(os.environ.get("CORE_NETLIST"))
+    parser.add_argument("--blocks", default=",".join(BLOCKS_EXTRACTED if extracted else BLOCKS))
     options = parser.parse_args()
 
     out = ROOT / options.out
     jobs = [(block, range_100u, seed, out / f"{block}_r{range_100u}_s{seed}")
             for block in options.blocks.split(",") for range_100u in (0, 1)
             for seed in range(1, options.seeds + 1)]
+    print(f"spo_split: tt, seeds 1 to {options.seeds}, {record.netlists()}", flush=True)
     print(f"spo_split: {len(jobs)} runs on {options.jobs} cores in {out}", flush=True)
     with ThreadPoolExecutor(options.jobs) as pool:
         results = list(pool.map(run, jobs))
