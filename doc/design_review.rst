@@ -205,7 +205,10 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        exceeds about 3 ps.
      - ``make spo-split`` on the design before the slices: the table in ``doc/failures.md``
        (PFD cells 27.2 ps sigma at 25 uA, all charge); its sigmas for slice attempts 1 and 2 are
-       there too. Not rerun on the final design. Own row ``spo_mismatch`` as in S1.
+       there too. On the final design, ``make spo-split CORE=extracted`` (commit f217e1d, extracted
+       core as one block): sigma 7.0 / 6.9 ps with every block (25 / 100 uA), PFD cells 6.4 / 6.6,
+       mp_core 7.5 / 3.5, mp_ubuf 1.6 / 1.4, mp_bias 0.1 / 0.0 ps; X - VCTRL sigma 0.70 mV (every
+       block) and 0.43 mV (mp_ubuf alone). Own row ``spo_mismatch`` as in S1, open.
    * - R14
      - CI time is at its aim before the layout adds work. A fresh-clone run took 29.4 min of
        wall time on a shared machine, and the 25 uA acquire runs were about a third of all CPU
@@ -216,11 +219,8 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        once.
      - ``.ci/run`` on a fresh clone of commit 74db00e with an empty HOME, the machine to itself on
        8 cores: 3473 s (57.9 min), of which the macro's spec stage took 2343 s and its three
-       faults 1062 s; of commit 1e3b776, 3859 s (64.3 min), spec 2595 s and faults 1192 s.
-       Over the 30 min aim, open. The four offset searches (spo, ripple, model and
-       the twelve spo_mismatch samples, each two passes at 5 ps steps) and the model fault's spo
-       runs take most of it; none of them was shortened, since each step, cycle count and
-       settling test is set from the accuracy that its row needs.
+       faults 1062 s. Over the 30 min aim; the finding continues as R25, which gives the time of
+       the current design's CI run.
 
    * - R15
      - The model's offset was fitted to the figure it is compared with: the injected charge was
@@ -230,8 +230,8 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - Every model parameter comes from a block bench (README, "Real-number model"). The
        difference between a held and a filter-loaded VCTRL comes out of the model's own nodes
        SN, VCTRL and X, and its sharing of charge between SN and the source nodes.
-     - Row ``model_spo`` at every corner and range: TBD_MODEL_SPO (model against the extracted
-       core, signoff run). Pytest case ``test_one_event_charge_moves_the_offset``: 0.1 fC more
+     - Row ``model_spo`` at every corner and range: +0.96 to +2.66 ps, ff_hot at 100 uA outside
+       (model against the extracted core, CI run of f217e1d); open in signoff/pending. Pytest case ``test_one_event_charge_moves_the_offset``: 0.1 fC more
        on each turn-on of the held bench's switching currents moves the model's offset by
        -4.0 ps at 25 uA. The three attempts at the sharing are in ``doc/failures.md``.
    * - R16
@@ -241,7 +241,7 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - The reset holds REP at X through a transmission gate (mp_ramp's port PARK) and no longer
        touches VCTRL.
      - Own row ``hold``: VCTRL's drift over 10 us with RESET_B low, on its filter and the VCO
-       input, from 0.30 and 0.50 V: TBD_HOLD (extracted core, signoff run).
+       input, from 0.30 and 0.50 V: 0.018 to 0.811 mV, worst ff_hot (extracted core, CI run of f217e1d).
    * - R17
      - pm_buffer held the buffer's input with a source, while in the macro X reaches VCTRL
        through the spike filter; both margin benches ran at 0.40 V only.
@@ -251,7 +251,8 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        since with the path through C12, R1 and the filter closed around the buffer the return
        ratio at INM starts at 180 deg.
      - Rows ``pm_buffer`` and ``pm_replica`` at 0.30, 0.40 and 0.50 V, every corner and range,
-       lowest margin judged, crossover printed: TBD_PM (extracted core, signoff run).
+       lowest margin judged, crossover printed: pm_buffer 66.55 to 82.17 deg, crossover 20.6 to 29.5
+       MHz; pm_replica 70.71 to 95.0 deg, crossover 0.54 to 1.17 MHz (extracted core, CI run of f217e1d).
    * - R18
      - The slope guard printed an absolute error, so a partial dead zone read like a steep
        slope, and the search accepted a crossing that no run bracketed.
@@ -260,7 +261,8 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        third run is made beyond the extrapolated crossing, and the bench fails if that does
        not bracket it either.
      - Own rows ``spo_gain_low`` (at least -15 %, gating) and ``spo_slope`` (at most +15 %):
-       TBD_SLOPE (extracted core, signoff run). Pytest cases in ``tests/test_search.py``: a
+       spo_gain_low met, lowest -0.10 % (ff_hot, 100 uA); spo_slope -0.10 to +21.79 %, ss_hot
+       at 100 uA outside (+21.79 %), open in signoff/pending (extracted core, CI run of f217e1d). Pytest cases in ``tests/test_search.py``: a
        partial dead zone reads -40 %, a crossing beyond the pass gets its third run, a third run
        that does not bracket fails, a falling charge fails, runs that stop at six cycles or go
        on to ten, and a garbled raw header; ``test_zero_crossing_order_of_points`` now uses
@@ -306,21 +308,27 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        and the model's transistor search take one settled pass, the settled runs go on past six
        cycles only where they must, the model bench runs no whole-macro transient beyond its
        search, and the small configuration runs beside the macro's.
-     - TBD_CI
+     - ``.ci/run`` on a fresh clone of f217e1d, alone on 8 cores: 4303 s, spec stage 3780 s, faults
+       332 s; 487 CPU minutes in the spec stage (README, CI time). Open: over the aim even if
+       packed without a gap. That run failed on a race of two fault builds in the kit's PyCell
+       loader, since fixed in the Makefile and not yet rerun in CI.
    * - R26
      - A model with C_S sharing alone cannot reproduce the loaded offset.
      - high
      - The model carries SN, VCTRL and X, plays each cycle's switching currents into SN and X
        with their time shape, and shares charge by the held bench's change per volt of X.
      - As R15; the model's held charge per cycle against the held bench (held_error_fc) and its
-       ripple against the ripple bench (ripple_mv) are printed beside model_spo: TBD_HELD.
+       ripple against the ripple bench (ripple_mv) are printed beside model_spo: held error at most 0.015 fC
+       per cycle, model ripple 3.51 to 3.72 mV against the ripple bench's 3.18 to 3.29 mV at 100 uA
+       (CI run of f217e1d).
    * - R27
      - Isolating VCTRL alone would leave REP running to a rail during reset.
      - high
      - The reset holds REP at X.
      - Row ``startup``, whose bench now also resets the macro during operation with VCTRL on
        its filter at 0.30 and 0.50 V, for 1 us and for 10 us, and prints REP - VCTRL at each
-       release: TBD_STARTUP (extracted core, signoff run).
+       release: settled at most 3.37 us (ss_hot, power-up); REP - VCTRL -0.04 to +1.09 mV at the
+       releases during operation (extracted core, CI run of f217e1d).
    * - R28
      - The calibration's comparator offset does not fit its LSB.
      - medium
@@ -348,11 +356,13 @@ that it ran on in its first line. The figures here are from one run of each with
 model records ran on the PFD with its routed wiring; the crossings, drift and review runs ran
 before that wiring was added and were not run again.
 
-- ``make model-records CORE=extracted`` (tt): both ranges' parameters from block simulations, then the model
-  in a loop with a linear VCO of 500 MHz/V: locked at +0.03 ps (25 uA) and +5.48 ps (100 uA)
-  from +100 ps, the same after a +1 % REF step, and at the other range's figure within 6 and
-  23 cycles after RANGE flips. Charge per cycle over -100 to +100 ps matches the transistors'
-  within 0.06 fC (25 uA) and 0.31 fC (100 uA) after six cycles from 0.40 V.
+- ``make model-records CORE=extracted`` (commit f217e1d, tt): both ranges' parameters from the
+  block benches, then the model in a loop with a linear VCO of 500 MHz/V: locked at -3.38 ps
+  (25 uA) and +6.36 ps (100 uA) from +100 ps, the same within 0.05 ps after a +1 % REF step, and
+  at the other range's figure within 9 and 32 cycles after RANGE flips. Charge per cycle after
+  six cycles from 0.40 V matches the transistors' within 0.12 fC from -100 to +100 ps (25 uA);
+  at 100 uA within 0.24 fC from -10 to +100 ps, with 0.77 and 1.89 fC less down charge at -30
+  and -100 ps (not traced).
 
 - ``make crossings-record CORE=extracted``: each block's shortest bench (mismatch, pm_replica,
   pm_buffer, function, spo) at the crossings that the specification's ranges allow: ss at 1.26 V
@@ -366,5 +376,7 @@ before that wiring was added and were not run again.
 - ``make review-runs SEEDS=6,25 CORE=extracted``: under R3, R8 and R9. The run ended at the
   failed buf_1 case before writing build/records/review_runs.md; the script now writes a failed
   case as a FAILED row and exits non-zero after the others, which was not run again.
-- ``make spo-split``: under R13 (schematic only, since the extracted core is one flat
-  subcircuit); not rerun on this design.
+- ``make spo-split CORE=extracted`` (commit f217e1d): under R13, with the extracted core as one
+  block. A schematic run of the same design was stopped after its first nine runs, since the
+  row judges the extracted core (its all-block samples at 25 uA read -10.9 to +34.1 ps, far from
+  the extracted core's).

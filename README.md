@@ -27,9 +27,9 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
 |---|---|---|
 | mp_bias | xschem | cascoded NMOS and PMOS mirror bias from the 10 uA reference |
 | mp_isrc | xschem | four main 25 uA unit pairs (one to each slice) and four replica units; each up unit a fixed share on VBP and a servoed trim share on VGP |
-| mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges; EN low parks the slice on X |
+| mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges, with wide devices where a pulse starts and narrow ones where it ends; EN low parks the slice on X |
 | mp_sw | xschem | replica switches (copies of the slice device, always on) into REP; the spike filter from SN to OUT (R1, 222 ohm rppd) with 4 pF from SN to X |
-| mp_ramp | xschem | replica amplifier with the REP compensation network; parks at its balance point while RESET_B is low |
+| mp_ramp | xschem | replica amplifier with the REP compensation network; while RESET_B is low it parks at its balance point and holds REP at X through a transmission gate (port PARK) |
 | mp_ubuf | xschem | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X (6 pF) |
 | mp_lpf | xschem | 2 kohm rppd and 20 pF cap_cmim, 2 pF cap_cmim in parallel |
 | mp_core | SPICE (spice/mp_core.spice), drawn by layout/mp_core.py | mp_isrc, four mp_slice (slice 1 always on, slices 2 to 4 on RANGE), mp_sw and mp_ramp; VGPA, VGP and REP are ports |
@@ -41,7 +41,8 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
 ![mp_core layout](doc/mp_core_layout.png)
 
 `make gds` runs layout/mp_core.py, which places the kit's PCells one at a time and writes
-build/gds/mp_core.gds (436.8 x 118.3 um, 51,646 um2). The main and replica up units sit in one
+build/gds/mp_core.gds (436.8 x 118.3 um, 51,646 um2, the area as `signoff run signoff/mp_core.toml`
+prints it in the CI run of f217e1d). The main and replica up units sit in one
 common-centroid row with dummies at its ends, the down units and their cascodes likewise, the four
 slices are mirrored about the core's centre line, and mp_ramp's input pair is common-centroid. LVS
 merges parallel devices and cannot see the centroid order, so the script checks the order itself
@@ -54,54 +55,82 @@ slice 1's enable track bridged to RANGE like the other buses) fails its LVS.
 
 ## Results
 
-The figures below come from `signoff run signoff/mimic_pump.toml -j 8` on this design, with the
-drawn core as extracted (capacitance only), the PFD with its routed wiring from the stock flow's
-SPEF, and the other cells as schematic netlists (leaf cells from xschem, PFD from Yosys). Rows
-marked "extracted" saw the extracted mp_core; every transistor row of the macro does. The corners
-are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C),
-both ranges. The worst value over corners and ranges is given with where it occurred.
+The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit f217e1d
+with an empty HOME (`signoff run signoff/mimic_pump.toml`), with the drawn core as extracted
+(capacitance only), the PFD with its routed wiring from the stock flow's SPEF, and the other
+cells as schematic netlists (leaf cells from xschem, PFD from Yosys). Every transistor row of
+the macro saw the extracted mp_core. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C),
+ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), both ranges. The worst value over corners and
+ranges is given with where it occurred, and the range of all values after the status.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew | at most 15 % | 6.86 % | tt, 100 uA | extracted | met |
-| function: the same at every corner | at most 15 % | 11.4 % | ss_hot, 100 uA | extracted | met |
-| mismatch over 0.30 to 0.50 V | at most 3 % | 0.45 % | ss_hot, 100 uA | extracted | met |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.481 % | tt | extracted | met |
-| static phase offset at 0.40 V | within +-12 ps | +9.44 ps | ss_cold, 100 uA | extracted | met (-0.85 to +9.44 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.85 mV | ff_hot | extracted | met |
-| phase margin, replica loop | at least 55 deg | 71.1 deg | ff_hot, 25 uA | extracted | met |
-| phase margin, buffer | at least 55 deg | 64.0 deg | ss_cold, 25 uA | extracted | met |
-| start-up settling | at most 5 us | 3.49 us | ss_hot, 25 uA | extracted | met |
-| supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.02 mW | tt | extracted | met |
-| model against transistors on offset | within +-2 ps | +0.67 ps | ss_cold, 100 uA | model and extracted | met |
-| PFD bench: mismatched outputs | 0 | 0 | Icarus | PFD netlist | met |
-| PFD reset test: unknown outputs after reset | 0 | 0 | Icarus | PFD netlist | met |
-| PFD stock flow: violations after detailed routing | 0 | 0 | slow and fast | routed PFD | met |
-| PFD stock flow: setup slack, 5 % derate | at least 0 ns | 0.611 ns | slow | routed PFD | met |
-| PFD stock flow: hold slack, 5 % derate | at least 0 ns | 0.276 ns | fast | routed PFD | met |
-| stretch: mismatch at the worst corner | at most 1 % | 0.45 % | ss_hot, 100 uA | extracted | met |
-| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met |
-| own: acquisition from 0 V to 0.30 V | at most 4 us | 1.14 us | ss_cold, 25 uA | extracted | met |
-| own: charge slope 10 ps either side of the crossing | at most 15 % | 43.9 % | ff_hot, 100 uA | extracted | missed (15.6 to 24.0 % at 25 uA) |
-| own: offset with fixed-seed mismatch, 6 samples | within +-12 ps | +14.9 ps | tt, 100 uA, sample 3 | extracted | missed (sample 4 +14.6 ps; the other 10 samples -7.7 to +6.8 ps) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.81 % | tt, 100 uA | extracted | met (3.44 % to 9.81 %) |
+| function: the same at every corner | at most 15 % | 14.35 % | ss_hot, 100 uA | extracted | met (2.79 % to 14.35 %) |
+| mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.429 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +8.17 ps | ss_cold, 100 uA | extracted | met (-6.30 ps to +8.17 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.29 mV | ff_hot, 100 uA | extracted | met (3.18 mV to 3.29 mV) |
+| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.7 deg | ff_hot, 25 uA | extracted | met (70.7 deg to 95.0 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 66.5 deg | ff_hot, 25 uA | extracted | met (66.5 deg to 82.2 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.047 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.66 ps | ff_hot, 100 uA | model and extracted | missed (+0.96 ps to +2.66 ps) |
+| logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
+| flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
+| flow_setup_slack: 5 % derate | at least 0 ns | 0.611 ns | tt | routed PFD | met |
+| flow_hold_slack: 5 % derate | at least 0 ns | 0.276 ns | tt | routed PFD | met |
+| stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
+| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
+| own acquire: from 0 V to 0.30 V | at most 4 us | 1.17 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.17 us) |
+| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.811 mV | ff_hot, 25 uA | extracted | met (0.018 mV to 0.811 mV) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | -0.10 % | ff_hot, 100 uA | extracted | met (-0.10 % to +21.79 %) |
+| own spo_slope: signed slope error | at most +15 % | +21.79 % | ss_hot, 100 uA | extracted | missed (-0.10 % to +21.79 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +15.85 ps | tt, 100 uA sample 4 | extracted | missed (-10.19 ps to +15.85 ps) |
 
 signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
 rows, because mp_bias, mp_ubuf, mp_lpf and the PFD have no layout; the runs' cells.spice holds
-the extracted mp_core. The two missed rows are the project's own and stand in `signoff/pending`
-with their best figures and three recorded attempts each in `doc/failures.md`. The
-run ends SIGNOFF OPEN, and `signoff run signoff/mp_core.toml` ends SIGNOFF PASS. The same
-figures came from the sign-off inside `.ci/run` on a fresh clone of commit 74db00e with an empty
-HOME, exit 0. That CI run took 3473 s (57.9 min) with the machine to itself on 8 cores: the
-macro's spec stage 2343 s, its three faults 1062 s, and the flow, the build, the tests and the
-core's configuration the rest. The run of commit 1e3b776 (the sign-off configuration without
-the out_of_reach lists, and these notes) took 3859 s (64.3 min), spec stage 2595 s and faults
-1192 s, with the same figures. This is over the 30 min aim (review finding R14). The
-transistor-level offset searches take most of the time: the spo, ripple and model benches and
-the twelve mismatch samples each run the two-pass search at 5 ps steps, and the model bench runs
-its own copy of the spo search, because benches share no results. The
-design failures met so far, with cause and fix, and the records of each attempt are in
-`doc/failures.md`, and every review finding is listed with the run that covers it in
-`doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
+the extracted mp_core. The three missed rows stand in `signoff/pending` with their best figures:
+spo_mismatch and model_spo after three recorded attempts each, spo_slope after one attempt on
+the extracted core (three on the schematic) (`doc/failures.md`). The run ends SIGNOFF OPEN, and
+`signoff run signoff/mp_core.toml` ends SIGNOFF PASS. The design failures met so far, with cause
+and fix, and the records of each attempt are in `doc/failures.md`, and every review finding is
+listed with the run that covers it in `doc/design_review.rst`. The datasheet is
+`doc/datasheet.md`.
+
+### CI time
+
+`.ci/run` on a fresh clone of commit f217e1d with an empty HOME, alone on 8 cores, took 4303 s
+(71.7 min): the main job on the power bench, the flow, the build and the tests about 3 min, the
+macro's spec stage 3780 s and its faults 332 s, with mp_core's configuration beside them. It
+exited 1: the model fault's build failed, because two fault copies ran the layout script at once
+and the kit's PyCell library shares one temporary file (doc/failures.md). The Makefile now gives
+each layout run its own temporary folder; two builds at once then passed, but .ci/run was not run
+again on that fix. The 30 min aim (R25) is not met: the table below, from that run's folders
+(`python3 scripts/bench_minutes.py build/signoff/mimic_pump`), adds up to 487 CPU minutes for
+the spec stage, 61 min on 8 cores even if packed without a gap, and the 25 uA acquire runs
+(27 min each) started 37 min into the stage, since the benches start in the configuration's
+order.
+
+| bench, stage | runs | CPU minutes | longest run (min) |
+|---|---|---|---|
+| spo , spec | 20 | 159.1 | 11.4 |
+| acquire , spec | 8 | 127.1 | 27.0 |
+| model , spec | 8 | 77.1 | 10.9 |
+| function , spec | 8 | 53.0 | 6.8 |
+| ripple , spec | 4 | 34.0 | 9.5 |
+| startup , spec | 8 | 12.0 | 1.7 |
+| startup , faults | 8 | 10.8 | 1.6 |
+| mismatch , spec | 38 | 7.2 | 0.3 |
+| pm_buffer , spec | 8 | 6.7 | 1.2 |
+| pm_replica , spec | 8 | 6.3 | 1.0 |
+| hold , spec | 8 | 1.8 | 0.3 |
+| power , spec | 1 | 1.4 | 1.4 |
+| noise , spec | 8 | 0.9 | 0.1 |
+| pfd_tb , spec | 1 | 0.0 | 0.0 |
+| pfd_tb , faults | 1 | 0.0 | 0.0 |
+| pfd_flow , spec | 1 | 0.0 | 0.0 |
 
 ## Departures from the plan
 
@@ -115,16 +144,22 @@ design failures met so far, with cause and fix, and the records of each attempt 
 - Every steering switch is an NMOS pass device of one 6 um finger, with 4 um dummies. Narrower
   fingers starve the up source at ss_cold (R12); wider switches raise the ripple above 4 mV.
   The replica's always-on switches are copies of the slice device.
-- mp_ramp and mp_core have a RESET_B port. While RESET_B is low, mp_ramp shorts its inputs and its
-  first-stage outputs and diode-connects its output PMOS, so VGP settles near VBP and the amplifier
-  leaves reset at its balance point. A plain switch from VGP to VBP loaded VBP with the 20 pF
-  Miller capacitor and slowed the bias after the supply ramp (doc/failures.md).
+- mp_ramp and mp_core have a RESET_B port. While RESET_B is low, mp_ramp joins REP to X (its
+  port PARK) through a transmission gate of 16 um devices, shorts its first-stage outputs and
+  diode-connects its output PMOS, so VGP settles near VBP and the amplifier leaves reset at its
+  balance point with REP at VCTRL's copy. The reset does not touch VCTRL: the first cut shorted
+  the amplifier's inputs, REP and VCTRL, and the replica's imbalance ran VCTRL from 0.40 V to
+  0.66 V in 10 us (tt, schematic netlists). A plain switch from VGP to VBP loaded VBP with the 20 pF Miller capacitor and slowed the
+  bias after the supply ramp (doc/failures.md).
 - C_X is 6 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
   charge slope near zero skew was 17 to 25 % low (doc/failures.md).
 - mp_ubuf's input pair is 160 um / 0.5 um in 32 fingers, its mirror 24 um / 3 um and its output
-  device 80 um, for an X offset sigma of about 0.3 mV; each mV of X offset costs about 5 ps of
-  offset in the 25 uA range. Its unity-gain frequency is 41 to 65 MHz, not 80 MHz: X is held by
-  C_X and by the 4 pF of the spike filter, so the buffer only has to restore X between pulses.
+  device 80 um. The X offset sigma is 0.43 mV with mismatch in mp_ubuf alone and 0.70 mV with
+  mismatch in every block, and each mV of X above VCTRL moves the offset by about -3.8 ps
+  (25 uA) and -3.2 ps (100 uA) (`make spo-split CORE=extracted`, commit f217e1d, six samples at
+  tt, extracted core). Its loop crosses over at 20.6 to 29.5 MHz (pm_buffer bench,
+  CI run of f217e1d), not 80 MHz: X is held by C_X and
+  by the 4 pF of the spike filter, so the buffer only has to restore X between pulses.
 - The switches steer into an inner node SN with R1 (222 ohm rppd, 8 um x 6 um) to OUT and 4 pF
   from SN to X. SN holds the gate-edge charge of each switching instant and OUT gets its average;
   the 4 pF returns to X, which follows VCTRL, so the loop filter is unchanged at loop frequencies.
@@ -140,11 +175,15 @@ The project needs the `signoff` command, which judges every row of the specifica
 corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
-Run the main job, which builds the netlists (the first time, this includes the PFD's run through
-the stock flow, about a minute, for its routed wiring) and runs every bench once on the whole
-macro at typical, without mismatch samples, printing the table of results:
+Run the main job, which builds everything that the sign-off configuration names (the leaf
+netlists from xschem, the PFD's run through the stock flow for its routed wiring, the core's GDS
+from layout/mp_core.py and its LVS netlist) and runs every bench once on the whole macro at
+typical, without mismatch samples, printing the table of results:
 
     make table
+
+A fresh clone of commit f217e1d with an empty HOME, alone on 8 cores, took 1636 s (27.3 min)
+for `make table`, of which 1573 s for the benches after the build.
 
 The benches run side by side, one signoff sim each in its own folder under build/table, and a line
 is printed as each one ends. By default they use every core, and you can limit them with, for
@@ -156,11 +195,13 @@ Run the tests of the measurement code:
     make test
 
 `make sim BENCH=spo CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
-sign-off (all four corners, both ranges, the Monte Carlo rows). CI (`.ci/run`) installs the Python
-packages, runs the PFD through the stock flow (`make flow`), builds everything else from source
-(netlists, the PFD's SPICE with its routed wiring, the core's GDS), runs the tests and then
-`signoff run` on every configuration in signoff/: `signoff/mimic_pump.toml` (the macro, on the
-extracted core) and `signoff/mp_core.toml` (the drawn core alone).
+sign-off (all four corners, both ranges, the Monte Carlo rows); both build first what they need,
+as `make table` does. CI (`.ci/run`) installs the Python packages, runs the main job `make table`
+from its clean checkout on the power bench alone (so that a build step that the main job lacks
+fails CI), builds everything from source (netlists, the PFD's flow and SPICE with its routed
+wiring, the core's GDS), runs the tests and then `signoff run` on every configuration in
+signoff/: `signoff/mimic_pump.toml` (the macro, on the extracted core) and, beside it on one
+core, `signoff/mp_core.toml` (the drawn core alone).
 
 ## Planted faults
 
@@ -169,8 +210,8 @@ deliberate test bug, and each must turn a passing row into a failing one.
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (not settled within the 6 us run at any point) |
-| tests/faults/fault_circuit_model.patch | mp_ubuf's mirror output device one finger short, so X sits off VCTRL; the model bench sees it as injected charge (tt, 25 uA: -0.67 fC against +0.03 fC) | spo (+24.5 to +34.0 ps at every corner and range) |
+| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of f217e1d) |
+| tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (21.5 to 21.8 % at 25 uA, 5.1 to 5.4 % at 100 uA on a patched copy of d56b661; in the CI run of f217e1d its build failed, see CI time) |
 | tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs) |
 | tests/faults/fault_layout.patch (signoff/mp_core.toml) | slice 1's enable track bridged to RANGE | LVS of mp_core |
 
@@ -188,7 +229,8 @@ the routed database with extracted parasitics (slow with R and C scaled by 1.11,
 a comparison of the routed database with the source netlist, which fails on any difference. The
 bench pfd_flow judges its figures: 0 route DRC errors, 0 antenna violations, 0 slew, capacitance
 and fanout violations, 0 netlist differences, setup slack 0.611 ns (slow) and hold slack 0.276 ns
-(fast); REF to UP minus FB to DN is -2.4 ps (slow) and -0.7 ps (fast). The flow takes about 46 s.
+(fast); REF to UP minus FB to DN is -2.4 ps (slow) and -0.7 ps (fast) (`make flow` inside `.ci/run`
+on a fresh clone of f217e1d, where the flow took 71 s).
 
 ## Real-number model
 
@@ -230,7 +272,7 @@ netlists, or with `CORE=extracted` on the drawn core's extracted netlist (the ta
 | `make drift-record` | the macro at ss_cold, both ranges, with its filter started at 0.40 V and the clocks at zero skew, for many replica-loop time constants | drift of VCTRL and VGP per microsecond over the second half |
 | `make crossings-record` | each block's shortest bench at the supply, temperature and passive corners that the specification's ranges allow beyond its four corners | each figure against its row's limit (crossings.md) |
 | `make review-runs SEEDS=P,N` | spo with C_X doubled and halved and with other PFD drivers, acquire with the mismatch samples P and N | review_runs.md |
-| `make spo-split` | spo at tt with mismatch in one block at a time, six samples, schematic only | the spread by block |
+| `make spo-split` | spo at tt with mismatch in one block at a time, six samples, both ranges; on the schematic netlists each of the core's leaf cells is a block, with `CORE=extracted` the drawn core is one block (its extracted netlist is flat) | the spread and sigma by block, with each sample's X - VCTRL |
 | `make model-records` | the model's parameters at CORNER (default tt) for both ranges from block simulations, then the model in a PLL with a linear VCO: lock from +100 ps, a 1 % REF step, a RANGE change, the reference spur from its ripple, and the offset over 0.30 to 0.50 V | build/records/model_CORNER/result.txt |
 
 The lock and drift records build their own deck from the kit's models for the corner and the same

@@ -38,7 +38,7 @@ The drawn core mp_core measures 436.8 x 118.3 um (51,646 um2).
 | IBIAS | input | 10 uA reference current into the macro from a source at VDD |
 | REF | input | reference clock, 160 MHz |
 | FB | input | divided VCO clock, 160 MHz at lock |
-| RESET_B | input | active low; clears the PFD and parks the replica amplifier |
+| RESET_B | input | active low; clears the PFD, parks the replica amplifier and holds REP at X; VCTRL is not touched |
 | RANGE | input | static; 0 selects the 25 uA range, 1 the 100 uA range |
 | VCTRL | output | control voltage to the VCO fine-tune input, with the loop filter on it |
 
@@ -59,41 +59,56 @@ The drawn core mp_core measures 436.8 x 118.3 um (51,646 um2).
 Each row of the specification, with its limit and the worst value over the four corners (tt at
 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ss_hot at 1.14 V and 85 C, ff_hot at 1.26 V and 85 C)
 and both ranges. The transistor rows simulate the drawn core as extracted (capacitance) with the
-other cells as schematic netlists and the PFD with its routed wiring. The figures come from
-the sign-off inside `.ci/run` on a fresh clone of commit 74db00e (`signoff run
-signoff/mimic_pump.toml`). A run of the same sign-off in the working tree gave the same values
-for every other row and the raw files for the curves below; its model row ran while the model was
-being edited, so that bench was run again there with `signoff sim` and gave the CI run's values.
+other cells as schematic netlists and the PFD with its routed wiring. The figures come from the
+sign-off inside `.ci/run` on a fresh clone of commit f217e1d (`signoff run
+signoff/mimic_pump.toml`), and the curves below from the raw files of that run.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| gain error of charge per unit skew, tt (function_tt) | at most 15 % | 6.86 % | tt, 100 uA | extracted core | met |
-| the same at every corner (function) | at most 15 % | 11.4 % | ss_hot, 100 uA | extracted core | met |
-| up/down mismatch, VCTRL 0.30 to 0.50 V (mismatch) | at most 3 % | 0.45 % | ss_hot, 100 uA, 0.30 V | extracted core | met |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples (mismatch_sigma) | at most 1.5 % | 0.481 % | tt | extracted core | met |
-| static phase offset at 0.40 V (spo) | within +-12 ps | +9.44 ps | ss_cold, 100 uA | extracted core | met, -0.85 to +9.44 ps |
-| ripple on VCTRL, 100 uA (ripple) | at most 4 mV | 2.85 mV | ff_hot | extracted core | met |
-| phase margin of the replica loop (pm_replica) | at least 55 deg | 71.1 deg | ff_hot, 25 uA | extracted core | met, crossover 0.8 to 1.1 MHz |
-| phase margin of the buffer (pm_buffer) | at least 55 deg | 64.0 deg | ss_cold, 25 uA | extracted core | met |
-| start-up settling after RESET_B (startup) | at most 5 us | 3.49 us | ss_hot, 25 uA | extracted core | met |
-| supply power, 100 uA, 160 MHz (power) | at most 1.4 mW | 1.02 mW | tt | extracted core | met |
-| model offset minus the transistors' (model_spo) | within +-2 ps | +0.67 ps | ss_cold, 100 uA | model and extracted core | met |
-| PFD testbench, mismatched outputs (logic_bench) | 0 | 0 | Icarus | PFD netlist | met |
-| PFD reset test, unknown outputs (logic_reset) | 0 | 0 | Icarus | PFD netlist | met |
-| PFD stock flow, violations (flow_violations) | 0 | 0 | slow and fast | routed PFD | met |
-| PFD setup slack, 5 % derate (flow_setup_slack) | at least 0 | 0.611 ns | slow | routed PFD | met |
-| PFD hold slack, 5 % derate (flow_hold_slack) | at least 0 | 0.276 ns | fast | routed PFD | met |
-| stretch: mismatch at the worst corner | at most 1 % | 0.45 % | ss_hot, 100 uA | extracted core | met |
-| stretch: output noise at 1 MHz, estimate from .noise | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted core | met |
-| own: acquisition from 0 V to 0.30 V (acquire) | at most 4 us | 1.14 us | ss_cold, 25 uA | extracted core | met |
-| own: charge slope 10 ps either side of the crossing (spo_slope) | at most 15 % | 43.9 % | ff_hot, 100 uA | extracted core | unmet, 15.6 to 24.0 % at 25 uA |
-| own: offset with fixed-seed mismatch, 6 samples each range (spo_mismatch) | within +-12 ps | +14.9 ps | tt, 100 uA, sample 3 | extracted core | unmet, 2 of 12 samples outside |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.81 % | tt, 100 uA | extracted | met (3.44 % to 9.81 %) |
+| function: the same at every corner | at most 15 % | 14.35 % | ss_hot, 100 uA | extracted | met (2.79 % to 14.35 %) |
+| mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.429 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +8.17 ps | ss_cold, 100 uA | extracted | met (-6.30 ps to +8.17 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.29 mV | ff_hot, 100 uA | extracted | met (3.18 mV to 3.29 mV) |
+| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.7 deg | ff_hot, 25 uA | extracted | met (70.7 deg to 95.0 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 66.5 deg | ff_hot, 25 uA | extracted | met (66.5 deg to 82.2 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.047 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.66 ps | ff_hot, 100 uA | model and extracted | missed (+0.96 ps to +2.66 ps) |
+| logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
+| flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
+| flow_setup_slack: 5 % derate | at least 0 ns | 0.611 ns | tt | routed PFD | met |
+| flow_hold_slack: 5 % derate | at least 0 ns | 0.276 ns | tt | routed PFD | met |
+| stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
+| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
+| own acquire: from 0 V to 0.30 V | at most 4 us | 1.17 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.17 us) |
+| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.811 mV | ff_hot, 25 uA | extracted | met (0.018 mV to 0.811 mV) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | -0.10 % | ff_hot, 100 uA | extracted | met (-0.10 % to +21.79 %) |
+| own spo_slope: signed slope error | at most +15 % | +21.79 % | ss_hot, 100 uA | extracted | missed (-0.10 % to +21.79 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +15.85 ps | tt, 100 uA sample 4 | extracted | missed (-10.19 ps to +15.85 ps) |
 
-The charge slope near the crossing (own row spo_slope) is steeper than the range current. The
-slices' drive chains widen the difference of the two pulses by more than the input skew once the
-core's wiring is on, so the loop gain near lock is that much higher than the range current gives.
-It gives no dead zone, and a steeper slope makes the offset from a given charge smaller, not larger. The row and the mismatch-sample row spo_mismatch are
-open after three recorded attempts (the failure notes give each).
+### Small-skew gain
+
+Near lock the PLL's loop gain follows the pump's charge per cycle per unit skew, which is the
+range current times the small-skew gain below: one plus the signed slope error of the spo bench,
+from its two settled runs 10 ps either side of the zero-charge skew with VCTRL on its filter
+from 0.40 V (same run). Use it for the loop's bandwidth and damping near lock; far from lock the
+gain is that of the function row.
+
+| corner | 25 uA: gain | offset | 100 uA: gain | offset |
+|---|---|---|---|---|
+| tt | 1.112 | -4.94 ps | 1.127 | +4.93 ps |
+| ss_cold | 1.128 | -0.14 ps | 1.131 | +8.17 ps |
+| ss_hot | 1.122 | -6.30 ps | 1.218 | +2.77 ps |
+| ff_hot | 1.132 | -5.59 ps | 0.999 | +7.13 ps |
+
+The gain is 1.00 to 1.22. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
+the width difference of the PFD's UP and DN growing 1.19 to 1.22 times as fast as the skew,
+because UP and DN have not reached VDD when the shortest pulse ends, with the slices adding 0.02
+to 0.03. There is no dead zone (own row spo_gain_low). A gain above 1.15 (ss_hot, 100 uA) is
+open (own row spo_slope).
 
 ## Curves
 
@@ -118,20 +133,37 @@ Ripple on VCTRL over one cycle at the zero-charge skew, 100 uA range (ripple ben
 ![ripple](datasheet_ripple.png)
 
 The curves are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the raw files
-of the sign-off run named above.
+of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 14.7 to
+76.6 uV, a reference spur of -92.8 to -78.4 dBc (worst ss_hot) for a VCO of 500 MHz/V; use these
+figures, not the model's, for the spur.
 
 ## Real-number model
 
 model/mimic_pump.sv is a SystemVerilog model of the whole macro with real variables, for system
-simulation in Icarus or Verilator. Its PFD schedules each pair's turn-on after its input edge and
-its turn-off after the later input edge, with the turn-off delay as a table over the skew, so the
-model carries the reset overlap and the pulse-width gain of the drive chains. The pump currents
-are tables over VCTRL from 0 V to VDD for each range, and the up current follows its static value
-with the replica servo's first-order time constant. The charge that the currents and widths leave
-out at zero skew is injected as the pairs switch, split between turn-on and turn-off as the
-transistors' charge falls on either side of the middle of the overlap, and half on each pair.
-The loop filter is integrated from its state equations with the VCO input's capacitance
-(parameter C_LOAD).
+simulation in Icarus or Verilator. It carries three nodes as state: the spike filter's inner node
+SN, the control node VCTRL with the loop filter and your load, and the hold node X. Its PFD
+schedules each pair's turn-on after its input edge and its turn-off after the later input edge,
+with the turn-off delay as a table over the skew, so it carries the reset overlap and the
+pulse-width gain of the drive chains. The pump's steady currents (tables over VCTRL from 0 V to
+VDD for each range, the up current following its static value with the replica servo's time
+constant) steer into SN or X at those times. Each cycle's switching currents beyond the steady
+ones are played into SN and X with the time shape that the transistors gave, and the charge
+shared between SN and the pairs' source nodes follows X - SN. R1, C12, the buffer's output
+admittance (two fitted poles) and the loop filter are integrated from their state equations.
+
+Every parameter comes from a block bench at the corner and range; the parameter file names the
+bench of each group:
+
+| parameters | block bench |
+|---|---|
+| up, dn, idle current tables | mp_bias, mp_core and mp_ubuf with UP and DN held, VCTRL swept 0 V to VDD (DC) |
+| r_zero, c_series, c_shunt | mp_lpf (AC, fitted) |
+| r_spike, c_spike, c_sn, c_out, c_x, source_lag | mp_core idle with OUT and X held and driven in turn (AC to 50 GHz, fitted) |
+| c_x (buffer's part), c_feed, buffer_offset, direct_*, pole | mp_ubuf with mp_bias, X and INP held and driven (AC and operating point, fitted) |
+| servo_tau | the replica loop broken at VGPA/VGP, VCTRL held at 0.40 V (AC crossover) |
+| up_on_delay, dn_on_delay, off | the routed PFD driving mp_core with OUT and X held at 0.40 V, skews of -10, 0 and +10 ps (one transient) |
+| excess_sn, excess_x, held_apart | the same transient: switching currents into SN and X beyond the steady ones, and X - SN |
+| share_sn, share_x | the same transient with X's source 1 mV above and 1 mV below OUT |
 
 To use it, compile it with your testbench and name a parameter file, for example the one that
 `make model-records` writes for both ranges at a corner:
@@ -144,57 +176,66 @@ To use it, compile it with your testbench and name a parameter file, for example
 VCTRL is a real output in volts; `+vstart` sets its starting value. A RANGE value whose
 parameters the file lacks stops the run.
 
-The model bench (`model`) extracts each parameter at its corner and range from block simulations
-of the transistor netlist: the current tables from a DC sweep of the pump, the filter from an AC
-fit of mp_lpf, the servo time from the replica loop's crossover, the delays from the steering
-gates of slice 1 at -10, 0 and +10 ps, and the injected charge at zero skew. It runs the spo
-bench's search on the transistors and the same search on the model, and prints the difference
-(the same sign-off, every corner, extracted core, routed PFD):
+The model bench (`model`) builds the parameters, runs the spo bench's search (one settled pass 10
+ps either side of zero skew) on the transistors and the same search on the model, and prints the
+difference; nothing of the model is set from that transistor run. It also prints the worst error of
+the model's charge per cycle with VCTRL and X held against the held transient at its skews, and
+the model's ripple at its zero-charge skew (CI run of f217e1d, every corner, extracted core, routed PFD):
 
-| corner | range | transistors (ps) | model (ps) | difference (ps) | injected (fC) |
-|---|---|---|---|---|---|
-| tt | 25 uA | +0.11 | +0.02 | -0.10 | +0.026 |
-| tt | 100 uA | +5.94 | +6.33 | +0.39 | -0.627 |
-| ss_cold | 25 uA | +3.76 | +3.74 | -0.02 | -0.064 |
-| ss_cold | 100 uA | +9.44 | +10.10 | +0.67 | -1.026 |
-| ss_hot | 25 uA | +0.43 | +0.40 | -0.03 | +0.027 |
-| ss_hot | 100 uA | +6.58 | +7.19 | +0.61 | -0.685 |
-| ff_hot | 25 uA | -0.85 | -1.04 | -0.19 | +0.045 |
-| ff_hot | 100 uA | +4.46 | +4.84 | +0.38 | -0.510 |
+| corner | range | transistors (ps) | model (ps) | difference (ps) | held charge error (fC) | model ripple (mV) |
+|---|---|---|---|---|---|---|
+| tt | 25 uA | -4.81 | -3.40 | +1.41 | +0.0011 | 0.68 |
+| tt | 100 uA | +4.73 | +6.15 | +1.42 | +0.0062 | 3.58 |
+| ss_cold | 25 uA | -0.12 | +1.10 | +1.22 | -0.0017 | 0.71 |
+| ss_cold | 100 uA | +7.52 | +8.50 | +0.98 | -0.0128 | 3.65 |
+| ss_hot | 25 uA | -6.05 | -4.78 | +1.27 | -0.0006 | 0.68 |
+| ss_hot | 100 uA | +2.61 | +3.57 | +0.96 | -0.0088 | 3.51 |
+| ff_hot | 25 uA | -5.61 | -4.21 | +1.39 | +0.0033 | 0.70 |
+| ff_hot | 100 uA | +7.32 | +9.98 | +2.66 | -0.0146 | 3.72 |
 
-In a locked loop (a linear VCO of 500 MHz/V outside the IP, tt, 25 uA range) the model settles
-at +0.03 ps, and the transistors' lock record (`make lock-record CORE=extracted`) at
--0.41 ps, where the spo bench reads +0.11 ps. `make model-records CORE=extracted` records, on the model at tt: lock from a 100 ps
-skew, a 1 % step of the reference, a RANGE change, the reference spur and the offset over the
-control window.
+The model reads +0.96 to +2.66 ps later than the transistors; ff_hot at 100 uA is outside the
++-2 ps of model_spo, which stands open after three recorded attempts at the charge shared with X
+(doc/failures.md). The transistors' ripple bench reads 3.18 to 3.29 mV at 100 uA in the same run,
+against the model's 3.51 to 3.72 mV.
+
+`make model-records CORE=extracted` (commit f217e1d, tt, parameters from block simulations on
+the extracted core and the routed PFD) puts the model in a loop with a linear VCO of 500 MHz/V
+outside the IP and records:
 
 | record (model, tt) | 25 uA range | 100 uA range |
 |---|---|---|
-| locked skew t(FB) - t(REF), from +100 ps | +0.03 ps, within 1 ps from cycle 58 | +5.48 ps, from cycle 18 |
-| after a +1 % step of REF | +0.03 ps, within 1 ps after 76 cycles | +5.48 ps, after 23 cycles |
-| after RANGE flips to the other range | +5.48 ps after 6 cycles, at most 11 ps away | +0.03 ps after 23 cycles, at most 7 ps away |
-| zero-charge skew over VCTRL 0.30 to 0.50 V | -0.07 to +0.04 ps | +5.43 to +5.65 ps |
+| locked skew t(FB) - t(REF), from +100 ps | -3.38 ps, within 1 ps from cycle 65 | +6.36 ps, from cycle 17 |
+| after a +1 % step of REF | -3.33 ps, within 1 ps after 81 cycles | +6.32 ps, after 23 cycles |
+| after RANGE flips to the other range | +6.34 ps after 9 cycles, at most 7.5 ps away | -3.33 ps after 32 cycles, at most 5.1 ps away |
+| zero-charge skew over VCTRL 0.30 to 0.50 V | -3.55 to -3.35 ps | +5.66 to +6.20 ps |
+| ripple on VCTRL, peak to peak; at 160 MHz | 0.66 mV; 51 uV (spur -81.9 dBc) | 3.45 mV; 80 uV (spur -78.1 dBc) |
 | up / down current at 0.1 V | 20.2 / 19.0 uA | 80.8 / 71.0 uA |
 | up / down current at 0.6 V | 25.2 / 25.2 uA | 100.9 / 100.9 uA |
 | up / down current at 0.7 V | 14.5 / 25.3 uA | 49.9 / 101.0 uA |
 
-The model's ripple is 0.01 mV (25 uA) and 0.27 mV (100 uA) peak to peak, a reference spur of
--116 and -89 dBc at 500 MHz/V. The model carries each switching event's net charge, not the
-current transients within it, so its ripple is only the part from the skew and the mismatch.
-The transistors' ripple bench (100 uA range, same sign-off run) gives 2.6 to 2.8 mV peak to peak
-with 46 to 105 uV at 160 MHz, a reference spur of -83 to -76 dBc (worst ss_cold) at 500 MHz/V
-(`make datasheet-plots` prints it); use that figure for the spur.
+The same record compares the model's charge per cycle with the transistors' (six cycles from
+0.40 V on the filter): within 0.12 fC from -100 to +100 ps at 25 uA; at 100 uA within 0.24 fC
+from -10 to +100 ps, but with 0.77 fC (-30 ps) and 1.89 fC (-100 ps) less down charge than the
+transistors. That gap was not traced; it lies outside the few ps around lock that model_spo
+judges.
 
 ## Application notes
 
 ### RESET_B sequence
 Hold RESET_B low while VDD ramps and until IBIAS flows. While it is low, both phase flip-flops
-are cleared, both steering pairs sit on X, and the replica amplifier shorts its inputs and parks
-its output near VBP, so the up current starts at its mirror value and VCTRL is not pulled. REF
-and FB may already run. After the release the replica node and X settle within 5 mV of VCTRL in
-at most 3.49 us (startup bench, VCTRL held at 0.30 and 0.50 V, every corner, both ranges). The
-PFD leaves reset with both outputs low, from any state of its flip-flops (logic_reset in Icarus).
-Release RESET_B before you start the PLL's acquisition.
+are cleared, every steering pair sits on X, and the replica amplifier parks: its first-stage
+outputs are shorted, its output PMOS is diode-connected so that VGP sits near VBP and the up
+current starts at its mirror value, and a transmission gate holds the replica node REP at X,
+the buffer's copy of VCTRL. The reset does not touch VCTRL, so a PLL that is reset while it runs
+keeps its control voltage: over 10 us of reset, from 0.30 or 0.50 V on its filter and the 130 fF
+VCO input, VCTRL drifts at most 0.81 mV at ff_hot and 0.02 to 0.11 mV at the other corners (own
+row hold, every corner, both ranges, CI run of f217e1d, extracted core). REF and FB may run during reset.
+
+After the release REP and X settle within 5 mV of VCTRL, with VGP inside its operating range,
+at most 3.37 us after a power-up (ss_hot); after a reset of 1 us or 10 us during operation, with
+VCTRL on its filter at 0.30 or 0.50 V, REP is within -0.04 to +1.09 mV of VCTRL at the release
+(startup bench, every corner, both ranges, CI run of f217e1d, extracted core). The PFD leaves reset with both outputs low, from any state of its
+flip-flops (logic_reset in Icarus). Release RESET_B before you start the PLL's acquisition.
 
 ### Range change
 RANGE sets the pump current, 25 uA or 100 uA, by parking slices 2 to 4 on X. The replica branch
@@ -202,8 +243,9 @@ keeps four units in both ranges, so the servo loop and its margin do not change 
 PLL's loop gain scales with the pump current, so a change of RANGE moves its natural frequency
 by a factor of two and its damping with it. Design the PLL's loop for the range that you lock
 in. RANGE is meant to be static. If it changes while the loop is locked, the loop moves to the
-other range's offset, a few picoseconds away: in the model record above this took 6 cycles
-(25 to 100 uA) and 23 cycles (100 to 25 uA), with the skew at most 11 ps away on the way.
+other range's offset, about 10 ps away at tt: in the model record above this took 9 cycles
+(25 to 100 uA) and 32 cycles (100 to 25 uA) to come within 1 ps, with the skew at most 7.5 ps from
+the new offset on the way.
 
 ### Outside the window
 The specified figures hold for VCTRL from 0.30 to 0.50 V. Below 0.30 V the down sources leave

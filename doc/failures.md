@@ -142,6 +142,24 @@ R9's review run with the PFD's four drivers as buf_1 (edges about doubled) faile
 ## mp_pfd routed: the 100 uA offset moved by +4 to +6 ps
 With the routed PFD's wiring (27 nets, 42.8 fF from the stock flow's SPEF) in its SPICE, the spo bench moved from -1.15 to +4.90 ps over the corners and ranges to -0.85 to +9.44 ps (signoff runs, extracted core). The 25 uA range moved by less than 1 ps and the 100 uA range by +4 to +6 ps (tt +5.94 ps, ss_cold +9.44 ps). At tt the model bench reads an injected charge of -0.63 fC per cycle in the 100 uA range against +0.03 fC at 25 uA, so the 100 uA offset is charge that the pulse widths and currents do not account for. No run without the wiring was made with the model bench, so the share of the change in each term is not known. The row still holds with 2.6 ps to spare at ss_cold, but spo_mismatch now has two samples out (+14.9 and +14.6 ps at 100 uA, against one at +13.3 ps before). The charge slope improved at the same time (spo_slope 15.6 to 43.9 %, against 22.9 to 70.8 %). The routing is the stock flow's, with every cell and net don't-touch, and was not changed to balance it.
 
+## spo_mismatch on the final design: the split by block (open)
+With the slices of slope attempt 1, the CI run of 956bb6a read spo_mismatch from -10.19 to +15.85 ps over the twelve samples, one outside: sample 4 at 100 uA, +15.85 ps (sample 3 there +11.94 ps). `make spo-split CORE=extracted` (commit f217e1d, tt, seeds 1 to 6, the drawn core's extracted netlist with the routed PFD; mismatch in one block at a time, the core as one block since its extracted netlist is flat; offsets in ps, sigma of X - VCTRL between pulses in mV) gave, with mismatch in every block, the same extremes as that run (-10.19 ps, seed 5 at 25 uA, and +15.85 ps, seed 4 at 100 uA):
+
+| block | range | offsets, seeds 1 to 6 | spread | sigma | X - VCTRL sigma |
+|---|---|---|---|---|---|
+| all | 25 uA | -2.5, -6.6, +7.1, +6.7, -10.2, -1.0 | 17.3 | 7.0 | 0.70 |
+| all | 100 uA | +1.8, -0.5, +11.9, +15.8, +7.3, -0.5 | 16.4 | 6.9 | 0.71 |
+| PFD cells | 25 uA | -5.4, -10.9, +4.4, +3.4, -2.9, -9.7 | 15.3 | 6.4 | 0.00 |
+| PFD cells | 100 uA | +4.0, -1.7, +14.2, +12.4, +6.8, -0.8 | 15.9 | 6.6 | 0.01 |
+| mp_core | 25 uA | -4.4, +0.2, +3.4, -9.2, -14.8, -14.1 | 18.2 | 7.5 | 0.00 |
+| mp_core | 100 uA | +0.4, +7.8, +2.1, +2.8, -1.2, +6.3 | 9.1 | 3.5 | 0.01 |
+| mp_ubuf | 25 uA | -1.7, -4.9, -4.3, -4.4, -3.3, -6.6 | 4.9 | 1.6 | 0.43 |
+| mp_ubuf | 100 uA | +7.4, +4.7, +5.2, +5.1, +6.0, +3.2 | 4.2 | 1.4 | 0.43 |
+| mp_bias | 25 uA | -4.9, -4.9, -4.7, -4.7, -4.8, -4.7 | 0.2 | 0.1 | 0.00 |
+| mp_bias | 100 uA | +4.7, +4.8, +4.7, +4.7, +4.8, +4.7 | 0.1 | 0.0 | 0.00 |
+
+The offset without mismatch is about -4.8 ps at 25 uA and +4.7 ps at 100 uA (the mp_bias runs, whose own mismatch moves it by 0.2 ps at most), so at 100 uA the samples have 7.3 ps of room upwards and 16.7 ps downwards. The spread is the PFD cells' and the core's: at 100 uA the PFD alone puts two seeds at +14.2 and +12.4 ps, the core half as much, and at 25 uA the two are alike. The buffer's share is small; across its six seeds the offset moves by about -3.8 ps (25 uA) and -3.2 ps (100 uA) per mV of X above VCTRL, and its X offset sigma is 0.43 mV. A block's seeds do not draw the same values as in the all-block run (seed 1, mp_ubuf alone: X - VCTRL -0.99 mV at 100 uA; all blocks: +0.21 mV), so the table compares sigmas, not seeds; the all-block X - VCTRL of samples 3 and 4 (-0.93 and -1.53 mV at 100 uA) accounts for about +3 and +5 ps of their offsets at the buffer's rate. A schematic run of the same split was stopped after nine runs: with mismatch in every block its samples read -10.9 to +34.1 ps at 25 uA, so the schematic netlists no longer stand for the drawn core's offset spread. No design change was made on this run. Centring the 100 uA offset (the +4.7 ps that the routed PFD's wiring added, see the entry above) and the PFD's share are where the next attempt would start; the row stands in signoff/pending.
+
 ## mp_ramp: the reset pulled VCTRL towards the replica's balance point
 While RESET_B was low, M15 and M16 shorted the amplifier's inputs, which are REP and OUT, so the replica's imbalance flowed into VCTRL. With VCTRL on mp_lpf and the 130 fF VCO input from 0.40 V (schematic netlists), VCTRL stood at 0.567 V after 1 us and 0.660 V after 10 us at tt, 0.465 and 0.541 V at ss_cold, and 0.686 and 0.791 V at ff_hot. The hold bench read 360 mV of drift over 10 us from 0.30 V (tt, extracted core). Taking OUT out of the reset alone would not do, because REP would then take the imbalance on its 10 pF, reach a source's limit within 1 us and take up to 7 us to recover after the release.
 
@@ -165,6 +183,9 @@ The model takes every parameter from block benches (see the README): the current
 
 1. X above VCTRL: -0.01 ps (25 uA) and -6.75 ps (100 uA). The held bench's X, SN and OUT and the model's loaded X and VCTRL agree within 0.3 mV once the model's REF edge is taken 15.3 ps earlier (the bench's 50 ohm and 30 ps edge), so the error is in the sharing, not in the network: at 100 uA X swings 8 mV with VCTRL, and the sharing through X - VCTRL counts that swing, which the switches never see.
 2. X above SN, as the switches see it: +2.38 ps and +2.71 ps. SN follows X through C12 within picoseconds, so X - SN moves only 0.2 to 1 mV from the held run's, and the model shares too little.
-3. The source nodes above SN, the source nodes following X through the parked switches with the time constant of the R-C branch that the core's admittance at X shows up to 50 GHz (about 250 fF through 46 ohm, 11 ps at tt, 18 ps at ss_hot): +1.53 ps and +1.02 ps at tt. This is the model kept. The same run at the other corners is given in the README; ff_hot at 100 uA read +2.29 ps in the first run of all corners.
+3. The source nodes above SN, the source nodes following X through the parked switches with the time constant of the R-C branch that the core's admittance at X shows up to 50 GHz (about 250 fF through 46 ohm, 11 ps at tt, 18 ps at ss_hot): +1.53 ps and +1.02 ps at tt. This is the model kept. ff_hot at 100 uA read +2.29 ps in the first run of all corners; the datasheet gives every corner from the CI run of f217e1d. The row stands in signoff/pending.
 
 The model's held charge per cycle matches the held bench within 0.003 fC (25 uA) and 0.012 fC (100 uA) at -10, 0 and +10 ps, and its ripple at the zero-charge skew, 100 uA, tt, is 2.94 mV against 2.64 mV from the ripple bench, without anything set from either.
+
+## Build: two layout runs at once broke the kit's PyCell loader
+In the CI run of f217e1d the model fault's build failed: the kit's sg13g2_pycell_lib writes via_stack_code_pre.py into the temporary folder when it loads and removes it afterwards, and the startup fault's copy ran the layout script at the same moment, so one run removed the other's file (FileNotFoundError in os.remove). The Makefile now runs layout/mp_core.py with a temporary folder of its own; two builds started together in two clones then both wrote the GDS. .ci/run has not been run again on this fix.
