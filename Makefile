@@ -41,11 +41,9 @@ PYTHON_EXE ?= python3
 
 gds: build/gds/mp_core.gds build/lvs/mp_core.spice
 
-# The kit's PyCell library writes and removes a fixed file in the temporary folder when it
-# loads, so two builds at once (the faults' copies) need a folder each.
 build/gds/mp_core.gds: layout/mp_core.py
 	@mkdir -p build/gds
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/mp_core.py; status=$$?; rm -rf $$tmp; exit $$status
+	$(PYTHON_EXE) layout/mp_core.py
 
 build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_slice.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
 	@mkdir -p build/lvs

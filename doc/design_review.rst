@@ -311,7 +311,7 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - ``.ci/run`` on a fresh clone of f217e1d, alone on 8 cores: 4303 s, spec stage 3780 s, faults
        332 s; 487 CPU minutes in the spec stage (README, CI time). Open: over the aim even if
        packed without a gap. That run failed on a race of two fault builds in the kit's PyCell
-       loader, since fixed in the Makefile and not yet rerun in CI.
+       loader, since fixed in layout/mp_core.py and not yet rerun in CI.
    * - R26
      - A model with C_S sharing alone cannot reproduce the loaded offset.
      - high

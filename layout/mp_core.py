@@ -1,12 +1,20 @@
 # mp_core layout
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# The kit's PyCell library writes and removes a fixed file in the temporary folder when it
+# loads, so two runs at once (the faults' copies) need a folder each.
+tempfile.tempdir = tempfile.mkdtemp(prefix="mp_core_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library

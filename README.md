@@ -105,8 +105,8 @@ listed with the run that covers it in `doc/design_review.rst`. The datasheet is
 (71.7 min): the main job on the power bench, the flow, the build and the tests about 3 min, the
 macro's spec stage 3780 s and its faults 332 s, with mp_core's configuration beside them. It
 exited 1: the model fault's build failed, because two fault copies ran the layout script at once
-and the kit's PyCell library shares one temporary file (doc/failures.md). The Makefile now gives
-each layout run its own temporary folder; two builds at once then passed, but .ci/run was not run
+and the kit's PyCell library shares one temporary file (doc/failures.md). layout/mp_core.py now
+gives each run its own temporary folder; two builds at once then passed, but .ci/run was not run
 again on that fix. The 30 min aim (R25) is not met: the table below, from that run's folders
 (`python3 scripts/bench_minutes.py build/signoff/mimic_pump`), adds up to 487 CPU minutes for
 the spec stage, 61 min on 8 cores even if packed without a gap, and the 25 uA acquire runs

@@ -188,4 +188,4 @@ The model takes every parameter from block benches (see the README): the current
 The model's held charge per cycle matches the held bench within 0.003 fC (25 uA) and 0.012 fC (100 uA) at -10, 0 and +10 ps, and its ripple at the zero-charge skew, 100 uA, tt, is 2.94 mV against 2.64 mV from the ripple bench, without anything set from either.
 
 ## Build: two layout runs at once broke the kit's PyCell loader
-In the CI run of f217e1d the model fault's build failed: the kit's sg13g2_pycell_lib writes via_stack_code_pre.py into the temporary folder when it loads and removes it afterwards, and the startup fault's copy ran the layout script at the same moment, so one run removed the other's file (FileNotFoundError in os.remove). The Makefile now runs layout/mp_core.py with a temporary folder of its own; two builds started together in two clones then both wrote the GDS. .ci/run has not been run again on this fix.
+In the CI run of f217e1d the model fault's build failed: the kit's sg13g2_pycell_lib writes via_stack_code_pre.py into the temporary folder when it loads and removes it afterwards, and the startup fault's copy ran the layout script at the same moment, so one run removed the other's file (FileNotFoundError in os.remove). layout/mp_core.py now gives the kit's library a temporary folder of its own before importing it, which covers signoff/mp_core.toml's fault build too (it runs the script without make); two runs started together in two clones then both wrote the same GDS, identical to the one before the change. .ci/run has not been run again on this fix.
