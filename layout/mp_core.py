@@ -69,13 +69,34 @@ RIGHT_TRUNKS = {net: ARRAY_END + 1.5 + index for index, net in enumerate(("VDD",
 UP_DRAINS = ["IUP1", "IUP2", "IUP3", "IUP4", "IUPR"]
 DOWN_DRAINS = ["IDN1", "IDN2", "IDN3", "IDN4", "IDNR", "REP", "OUT"]
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("mp_core")
-canvas = [top]
+layout = top = None
+canvas = []
 pcells = {}
 stubs = {}
 reached = {}
+
+
+def start(name):
+    """A fresh layout with its top cell; the block scripts that import these helpers call it too."""
+    global layout, top
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    canvas[:] = [top]
+    for table in (pcells, stubs, reached):
+        table.clear()
+    return top
+
+
+def write(path):
+    """Write without timestamps, so that two builds give the same bytes."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    bounds = top.dbbox()
+    print(f"wrote {path}: {bounds.width():.1f} x {bounds.height():.1f} um")
 
 
 # ---------------------------------------------------------------- shapes
@@ -894,13 +915,9 @@ def main():
         label(f"IUP{number}", "Metal2", x, above.y[f"IUP{number}"])
         label(f"IDN{number}", "Metal2", x, below.y[f"IDN{number}"])
 
-    # write without timestamps, so that two builds give the same bytes
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(str(OUTPUT), options)
-    bounds = top.dbbox()
-    print(f"wrote {OUTPUT}: {bounds.width():.1f} x {bounds.height():.1f} um")
+    write(OUTPUT)
 
 
-main()
+if __name__ == "__main__":
+    start("mp_core")
+    main()
