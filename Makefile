@@ -98,7 +98,7 @@ signoff: netlist gds
 
 # records outside CI, written under build/records
 # CORE=extracted runs them on the drawn core's extracted netlist (capacitance only)
-.PHONY: lock-record drift-record crossings-record review-runs spo-split core-netlist model-records
+.PHONY: lock-record drift-record crossings-record review-runs spo-split spo-point core-netlist model-records
 CORE ?= schematic
 CORE_NETLIST := build/signoff/mp_core/netlists/mp_core.spice
 ifeq ($(CORE),extracted)
@@ -130,6 +130,10 @@ review-runs: $(RECORD_DEPS)
 
 spo-split: $(RECORD_DEPS)
 	$(RECORD_ENV) $(PYTHON) scripts/spo_split.py $(if $(filter extracted,$(CORE)),--out build/records/spo_split_extracted)
+
+# one nominal spo point a range at tt, for a layout change before the whole sign-off
+spo-point: $(RECORD_DEPS)
+	$(RECORD_ENV) $(PYTHON) scripts/spo_point.py $(if $(filter extracted,$(CORE)),--out build/records/spo_point_extracted)
 
 # long records on the real-number model at CORNER, its parameters from block simulations of both ranges
 model-records: $(RECORD_DEPS)

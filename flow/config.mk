@@ -13,10 +13,12 @@ export POST_SYNTH_TCL = $(PFD_FLOW_DIR)/post_synth.tcl
 export PRE_CTS_TCL = $(PFD_FLOW_DIR)/pre_cts.tcl
 export CORNERS = slow fast
 
-# A 40 um core leaves no room for the TopMetal1 straps (PDN-0185), so the core is 60 um.
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 20 20 80 80
+# small die with its own grid and the switch drives' pins side by side
+export DIE_AREA = 0 0 40 40
+export CORE_AREA = 4 4 36 36
 export PLACE_DENSITY = 0.35
+export PDN_TCL = $(PFD_FLOW_DIR)/pdn.tcl
+export IO_CONSTRAINTS = $(PFD_FLOW_DIR)/io.tcl
 
 # keep every step off the netlist
 export DONT_BUFFER_PORTS = 1
