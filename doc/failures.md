@@ -189,3 +189,6 @@ The model's held charge per cycle matches the held bench within 0.003 fC (25 uA)
 
 ## Build: two layout runs at once broke the kit's PyCell loader
 In the CI run of f217e1d the model fault's build failed: the kit's sg13g2_pycell_lib writes via_stack_code_pre.py into the temporary folder when it loads and removes it afterwards, and the startup fault's copy ran the layout script at the same moment, so one run removed the other's file (FileNotFoundError in os.remove). layout/mp_core.py now gives the kit's library a temporary folder of its own before importing it, which covers signoff/mp_core.toml's fault build too (it runs the script without make); two runs started together in two clones then both wrote the same GDS, identical to the one before the change. .ci/run has not been run again on this fix.
+
+## mp_pfd on a small die: the up and down paths came out unequal
+The PFD's die went from 100 x 100 um to 40 x 40 um with its own supply grid (flow/pdn.tcl), and its switch drives were grouped on the core's side for the top's matched routing. With REF, FB and RESET_B side by side on the left edge and UP, UPB, DN and DNB in one group on the right, REF to UP minus FB to DN was -17.4 ps at slow and -5.4 ps at fast (flow/run.sh), against -2.4 and -0.7 ps on the old die, because the placer put the up and down paths at different lengths. The pins now mirror the two paths about the die's middle (REF and UP above it, FB and DN below, flow/io.tcl), which gave +4.8 ps at slow and +1.1 ps at fast, with 28.9 fF of routed wiring against 42.8 fF. One nominal spo point at tt on the extracted core (scripts/spo_point.py) moved from -4.94 to -4.07 ps at 25 uA and from +4.93 to +5.57 ps at 100 uA, and the slope error from +11.2 to +12.2 % and from +12.7 to +17.0 %.
