@@ -39,7 +39,7 @@ build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py $(PFD_SPEF)
 # drawn core and its LVS schematic
 PYTHON_EXE ?= python3
 
-gds: build/gds/mp_core.gds build/lvs/mp_core.spice
+gds: build/gds/mp_core.gds build/lvs/mp_core.spice build/gds/mp_ubuf.gds build/lvs/mp_ubuf.spice
 
 build/gds/mp_core.gds: layout/mp_core.py
 	@mkdir -p build/gds
@@ -48,6 +48,15 @@ build/gds/mp_core.gds: layout/mp_core.py
 build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_slice.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
+
+# drawn buffer; its LVS schematic leaves out the estimated wire loads, which extraction replaces
+build/gds/mp_ubuf.gds: layout/mp_ubuf.py layout/mp_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mp_ubuf.py
+
+build/lvs/mp_ubuf.spice: build/xschem/mp_ubuf.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
 
 # The committed picture doc/mp_core_layout.png is made by this target. Remake it after a layout change.
 layout-png: build/gds/mp_core.gds
