@@ -196,7 +196,7 @@ def clear_of_stubs(x, y, room=0.7):
         step += 0.05
 
 
-def capacitors(out_y):
+def capacitors():
     # CX: top plate OUT, bottom plate VSS reached at the input band's ptap rail
     x, y = CX_ORIGIN
     core.place("cmim", {"w": f"{CX_SIDE}u", "l": f"{CX_SIDE}u"}, x, y)
@@ -262,7 +262,7 @@ def main(output=OUTPUT):
     core.via(OUT_TRUNK, band.track["OUT"], "Metal2", "Metal3")
     core.vwire("Metal3", OUT_TRUNK, min(out_ys), max(out_ys))
 
-    cc = capacitors(OUT_VIA[1])
+    cc = capacitors()
     miller_resistor(band, cc)
 
     # ports
