@@ -106,7 +106,7 @@ signoff: netlist gds
 	signoff run $(CONFIG)
 
 # records outside CI, written under build/records
-# CORE=extracted runs them on the drawn core's extracted netlist (capacitance only)
+# CORE=extracted runs them on the drawn cells' extracted netlists (capacitance only)
 .PHONY: lock-record drift-record crossings-record review-runs spo-split spo-point core-netlist model-records
 CORE ?= schematic
 CORE_NETLIST := build/signoff/mp_core/netlists/mp_core.spice
@@ -120,9 +120,10 @@ else
 $(error CORE must be schematic or extracted, not $(CORE))
 endif
 
+DRAWN := mp_core mp_ubuf
 core-netlist: gds
-	signoff run signoff/mp_core.toml --only lvs,pex -j 2
-	test -s $(CORE_NETLIST)
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs,pex -j 2 || exit 1; \
+	  test -s build/signoff/$$cell/netlists/$$cell.spice || exit 1; done
 
 lock-record: $(RECORD_DEPS)
 	$(RECORD_ENV) $(PYTHON) -m mimic.lock

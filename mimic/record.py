@@ -15,8 +15,10 @@ CONFIG = "signoff/mimic_pump.toml"
 LIMITS = "signoff/mimic_pump.limits.toml"
 MACRO = ("build/spice/mp_pfd.spice", "spice/mp_core.spice", "spice/mimic_pump.spice")
 VCO_INPUT = "130f"
-# CORE_NETLIST: mp_core's extracted netlist in place of its schematic (make ... CORE=extracted)
+# CORE_NETLIST: mp_core's extracted netlist in place of its schematic; the other drawn cells then
+# come from their own configurations' extractions too (make ... CORE=extracted)
 EXTRACTED = "build/signoff/mp_core/netlists/mp_core.spice"
+DRAWN = "build/signoff/{cell}/netlists/{cell}.spice"
 MARK = "progress"
 
 _print_lock = threading.Lock()
@@ -71,7 +73,9 @@ def schematics():
     config = _toml(CONFIG)
     library = config["library"]
     own = {entry["name"]: entry for entry in config.get("cell", [])}
-    paths = {cell: own.get(cell, {}).get("schematic", library["schematic"]).format(cell=cell)
+    # A drawn leaf's LVS copy leaves out the estimated wire loads, so take xschem's netlist.
+    paths = {cell: (library["schematic"] if os.path.isfile(f"cells/{cell}.sch") else
+                    own.get(cell, {}).get("schematic", library["schematic"])).format(cell=cell)
              for cell in library["cells"]}
     # the configuration's [vars] ($gds, $lvs), longest name first
     for name, value in sorted(config.get("vars", {}).items(), key=lambda item: -len(item[0])):
@@ -81,13 +85,19 @@ def schematics():
         if "mp_core" not in paths:
             raise BenchError(f"CORE_NETLIST is set, but {CONFIG} lists no mp_core")
         paths["mp_core"] = core
+        for cell in own:
+            if cell != "mp_core" and "layout" in own[cell]:
+                paths[cell] = DRAWN.format(cell=cell)
     return paths
 
 
 def netlists():
     """What the records simulate, for their first line."""
-    core = os.environ.get("CORE_NETLIST")
-    return f"schematic netlists, mp_core from {core}" if core else "schematic netlists"
+    if not os.environ.get("CORE_NETLIST"):
+        return "schematic netlists"
+    extracted = [f"{cell} from {path}" for cell, path in schematics().items() if path.startswith("build/signoff")
+                 or path == os.environ["CORE_NETLIST"]]
+    return "schematic netlists, " + ", ".join(extracted)
 
 
 def cells():

@@ -49,12 +49,14 @@ def test_cycle_means_past_the_data_fail():
         record.cycle_means(t, np.ones_like(t), 0.0, PERIOD, 3)
 
 
-def test_core_netlist_replaces_the_core_schematic(monkeypatch):
+def test_extracted_netlists_replace_the_drawn_schematics(monkeypatch):
     monkeypatch.delenv("CORE_NETLIST", raising=False)
     assert record.schematics()["mp_core"] == "build/lvs/mp_core.spice"
+    assert record.schematics()["mp_ubuf"] == "build/xschem/mp_ubuf.spice"
     assert record.netlists() == "schematic netlists"
     monkeypatch.setenv("CORE_NETLIST", record.EXTRACTED)
     paths = record.schematics()
     assert paths["mp_core"] == record.EXTRACTED
-    assert paths["mp_ubuf"] == "build/xschem/mp_ubuf.spice"
+    assert paths["mp_ubuf"] == record.DRAWN.format(cell="mp_ubuf")
+    assert paths["mp_bias"] == "build/xschem/mp_bias.spice"
     assert record.EXTRACTED in record.netlists()
