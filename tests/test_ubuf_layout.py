@@ -3,9 +3,8 @@
 import importlib.util
 from pathlib import Path
 
+import klayout.db  # noqa: F401  the layout script needs it; a missing module fails the test
 import pytest
-
-pytest.importorskip("klayout.db")
 
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "mp_ubuf.py"
 
