@@ -39,11 +39,19 @@ build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py $(PFD_SPEF)
 # drawn core and its LVS schematic
 PYTHON_EXE ?= python3
 
-gds: build/gds/mp_core.gds build/lvs/mp_core.spice
+gds: build/gds/mp_core.gds build/lvs/mp_core.spice build/gds/mp_lpf.gds build/xschem/mp_lpf_schematic.spice
 
 build/gds/mp_core.gds: layout/mp_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/mp_core.py
+
+build/gds/mp_lpf.gds: layout/mp_lpf.py layout/mp_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mp_lpf.py
+
+# the filter's schematic under its own name, the lpf bench's reference
+build/xschem/mp_lpf_schematic.spice: build/xschem/mp_lpf.spice
+	sed 's/^\.subckt mp_lpf /.subckt mp_lpf_schematic /' $< > $@
 
 build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_slice.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
 	@mkdir -p build/lvs

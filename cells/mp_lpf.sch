@@ -34,9 +34,3 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 360 -270 0 0 {name=p7 lab=VCTRL}
 C {lab_pin.sym} 360 -210 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -240 0 0 {name=C3
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {lab_pin.sym} 500 -270 0 0 {name=p9 lab=VCTRL}
-C {lab_pin.sym} 500 -210 0 0 {name=p10 lab=VSS}
