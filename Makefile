@@ -39,7 +39,7 @@ build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py $(PFD_SPEF)
 # drawn core and its LVS schematic
 PYTHON_EXE ?= python3
 
-gds: build/gds/mp_core.gds build/lvs/mp_core.spice build/gds/mp_lpf.gds build/xschem/mp_lpf_schematic.spice
+gds: build/gds/mp_core.gds build/lvs/mp_core.spice build/gds/mp_lpf.gds build/xschem/mp_lpf_schematic.spice build/gds/mp_bias.gds
 
 build/gds/mp_core.gds: layout/mp_core.py
 	@mkdir -p build/gds
@@ -48,6 +48,10 @@ build/gds/mp_core.gds: layout/mp_core.py
 build/gds/mp_lpf.gds: layout/mp_lpf.py layout/mp_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/mp_lpf.py
+
+build/gds/mp_bias.gds: layout/mp_bias.py layout/mp_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mp_bias.py
 
 # the filter's schematic under its own name, the lpf bench's reference
 build/xschem/mp_lpf_schematic.spice: build/xschem/mp_lpf.spice

@@ -191,74 +191,3 @@ C {lab_pin.sym} 1940 -230 2 0 {name=l51 lab=NR4}
 C {lab_pin.sym} 1900 -200 0 0 {name=l52 lab=VBN}
 C {lab_pin.sym} 1940 -170 2 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1940 -200 2 0 {name=l54 lab=VSS}
-T {wire loads} 2360 -620 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -520 0 0 {name=C1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 -550 2 0 {name=l55 lab=IBIAS}
-C {lab_pin.sym} 2400 -490 2 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 -520 0 0 {name=C2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 -550 2 0 {name=l57 lab=VBN}
-C {lab_pin.sym} 2520 -490 2 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2640 -520 0 0 {name=C3
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 2640 -550 2 0 {name=l59 lab=VBNC}
-C {lab_pin.sym} 2640 -490 2 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2760 -520 0 0 {name=C4
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 2760 -550 2 0 {name=l61 lab=VBP}
-C {lab_pin.sym} 2760 -490 2 0 {name=l62 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 2880 -520 0 0 {name=C5
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 2880 -550 2 0 {name=l63 lab=VBPC}
-C {lab_pin.sym} 2880 -490 2 0 {name=l64 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 2400 -380 0 0 {name=C6
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 -410 2 0 {name=l65 lab=NR1}
-C {lab_pin.sym} 2400 -350 2 0 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 -380 0 0 {name=C7
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 -410 2 0 {name=l67 lab=NR2}
-C {lab_pin.sym} 2520 -350 2 0 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2640 -380 0 0 {name=C8
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2640 -410 2 0 {name=l69 lab=NR4}
-C {lab_pin.sym} 2640 -350 2 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2760 -380 0 0 {name=C9
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2760 -410 2 0 {name=l71 lab=PR1}
-C {lab_pin.sym} 2760 -350 2 0 {name=l72 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 2880 -380 0 0 {name=C10
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2880 -410 2 0 {name=l73 lab=PR3}
-C {lab_pin.sym} 2880 -350 2 0 {name=l74 lab=VDD}

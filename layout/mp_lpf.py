@@ -43,7 +43,7 @@ def resistor_row():
 
 def tie_dummy(resistor, rail_y):
     # short both heads over the body and drop onto the tap row
-    (xb, yb), (xt, yt) = resistor.heads
+    (xb, yb), (_, yt) = resistor.heads
     core.vwire("Metal1", xb, yb, yt, 0.3)
     core.vwire("Metal1", xb, rail_y, yb, 0.3)
 
@@ -74,8 +74,7 @@ def main():
     rail = core.tap("ptap1", 1.0, x_end, TAP_Y)
     x = 3.0
     while x < x_end - 1.0:
-        if not RESISTOR_X - 1.5 < x < RESISTOR_X + 4.5:
-            core.via(x, rail, "Metal2", "Metal5")
+        core.via(x, rail, "Metal2", "Metal5")
         x += 12.0
 
     # place R1 between its dummies
