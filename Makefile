@@ -39,22 +39,35 @@ build/spice/mp_pfd.spice: rtl/mp_pfd.sv scripts/pfd_spice.py $(PFD_SPEF)
 # drawn core and its LVS schematic
 PYTHON_EXE ?= python3
 
-gds: build/gds/mp_core.gds build/lvs/mp_core.spice build/gds/mp_ubuf.gds build/lvs/mp_ubuf.spice
+DRAWN := mp_core mp_ubuf mp_bias mp_lpf
+gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice) build/xschem/mp_lpf_schematic.spice
 
 build/gds/mp_core.gds: layout/mp_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/mp_core.py
 
+build/gds/mp_lpf.gds: layout/mp_lpf.py layout/mp_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mp_lpf.py
+
+build/gds/mp_bias.gds: layout/mp_bias.py layout/mp_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mp_bias.py
+
+# the filter's schematic under its own name, the lpf bench's reference
+build/xschem/mp_lpf_schematic.spice: build/xschem/mp_lpf.spice
+	sed 's/^\.subckt mp_lpf /.subckt mp_lpf_schematic /' $< > $@
+
 build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_slice.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
 
-# drawn buffer; its LVS schematic leaves out the estimated wire loads, which extraction replaces
 build/gds/mp_ubuf.gds: layout/mp_ubuf.py layout/mp_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/mp_ubuf.py
 
-build/lvs/mp_ubuf.spice: build/xschem/mp_ubuf.spice
+# A drawn leaf's LVS schematic leaves out the estimated wire loads, which extraction replaces.
+build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p build/lvs
 	grep -v ' cparasitic ' $< > $@
 
@@ -120,7 +133,6 @@ else
 $(error CORE must be schematic or extracted, not $(CORE))
 endif
 
-DRAWN := mp_core mp_ubuf
 core-netlist: gds
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs,pex -j 2 || exit 1; \
 	  test -s build/signoff/$$cell/netlists/$$cell.spice || exit 1; done
