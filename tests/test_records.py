@@ -58,5 +58,5 @@ def test_extracted_netlists_replace_the_drawn_schematics(monkeypatch):
     paths = record.schematics()
     assert paths["mp_core"] == record.EXTRACTED
     assert paths["mp_ubuf"] == record.DRAWN.format(cell="mp_ubuf")
-    assert paths["mp_bias"] == "build/xschem/mp_bias.spice"
+    assert paths["mp_bias"] == record.DRAWN.format(cell="mp_bias")
     assert record.EXTRACTED in record.netlists()
