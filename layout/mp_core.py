@@ -54,6 +54,9 @@ DOWN_CASCODE = (10, 0.5, 2)
 # Keep the pSD of neighbouring 8-finger fixed shares 0.4 um apart (pSD.b).
 PITCH = 20.1
 UNIT_ORDER = ["D", "R1", "M2", "R2", "M1", "M3", "R3", "M4", "R4", "D"]
+# ranges whose main units must sit on the replicas' centroid
+CENTRED = ("100 uA",)
+PAIR_ORDER = ["A", "B", "B", "A"]
 ARRAY_X = 9.0
 ARRAY_END = ARRAY_X + len(UNIT_ORDER) * PITCH
 DOWN_Y = 0.5
@@ -408,6 +411,109 @@ def check_mirror(title, left, right, *pairs):
     return axis
 
 
+# The drawn wiring from poly to Metal4, without diffusion, so that every source/drain strip is a
+# node of its own and a group is read from where its strips are wired, not from the placement list.
+CONDUCTORS = [("GatPoly", (5, 0)), ("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)),
+              ("Via2", (29, 0)), ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0))]
+
+
+class Nets:
+    """Nets of the drawn top cell, probed by point."""
+
+    def __init__(self):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.regions = {name: self.l2n.make_layer(layout.layer(*spec), name) for name, spec in CONDUCTORS}
+        chain = list(self.regions.values())
+        for region in chain:
+            self.l2n.connect(region)
+        for lower, upper in zip(chain, chain[1:]):
+            self.l2n.connect(lower, upper)
+        self.l2n.extract_netlist()
+
+    def at(self, layer, x, y):
+        net = self.l2n.probe_net(self.regions[layer], db.DPoint(x, y))
+        if net is None:
+            sys.exit(f"nothing on {layer} at ({x:.3f}, {y:.3f}) um")
+        return net.circuit().name, net.cluster_id
+
+    def strip(self, device, index):
+        return self.at("Metal1", device.strips[index], device.y + device.h / 2)
+
+    def gate(self, device):
+        left, right = device.gates[0]
+        return self.at("GatPoly", (left + right) / 2, device.y + device.h / 2)
+
+
+def device_centre(device):
+    return centre(device), device.y + device.h / 2
+
+
+def group_centre(named, prefix):
+    points = [device_centre(device) for device, name in named if name.startswith(prefix)]
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
+
+
+def distance(one, other):
+    return ((one[0] - other[0]) ** 2 + (one[1] - other[1]) ** 2) ** 0.5
+
+
+def check_order(title, named, expected):
+    """Stop unless each row of (device, traced name) reads as expected, from left to right and bottom to top."""
+    rows = {}
+    for device, name in named:
+        rows.setdefault(snap(device.y), []).append((device.x, name))
+    drawn = [[name for _, name in sorted(row)] for _, row in sorted(rows.items())]
+    for index, (row, wanted) in enumerate(zip(drawn, expected)):
+        print(f"{title}, row {index + 1}: {' '.join(row)}")
+        if row != wanted:
+            sys.exit(f"{title}, row {index + 1}: drawn {' '.join(row)}, meant {' '.join(wanted)}")
+    if len(drawn) != len(expected):
+        sys.exit(f"{title}: {len(drawn)} rows drawn, {len(expected)} meant")
+
+
+def check_array(title, nets, rows, tracks, supply):
+    """Name every device of an array by the drain track its cascode reaches, then check each row's order and
+    the centroids of both ranges: unit M1 (25 uA) and M1 to M4 (100 uA) against the replica group."""
+    named_tracks = {nets.at("Metal2", x, y): unit for unit, (x, y) in tracks.items()}
+    named_tracks[supply] = "D"
+    cascodes = []
+    for device in rows["cascode"]:
+        unit = named_tracks.get(nets.strip(device, 1))
+        if unit is None:
+            sys.exit(f"{title} cascodes: the drain at x = {device.x:.3f} um reaches no drain track")
+        cascodes.append((device, unit))
+    by_source = {nets.strip(device, 0): unit for device, unit in cascodes if unit != "D"}
+    by_source[supply] = "D"
+    expected = [name.rstrip("1234") if name.startswith("R") else name for name in UNIT_ORDER]
+    for row, devices in rows.items():
+        named = cascodes if row == "cascode" else [(device, by_source.get(nets.strip(device, 1))) for device in devices]
+        for device, unit in named:
+            if unit is None:
+                sys.exit(f"{title} {row}: the drain at x = {device.x:.3f} um reaches no cascode of a unit")
+        check_order(f"{title} {row}", named, [expected])
+        replicas = group_centre(named, "R")
+        offsets = {"25 uA": distance(group_centre(named, "M1"), replicas),
+                   "100 uA": distance(group_centre(named, "M"), replicas)}
+        print(f"{title} {row}: main units from the replicas' centroid, "
+              + ", ".join(f"{key} {value:.3f} um" for key, value in offsets.items()))
+        for key in CENTRED:
+            if offsets[key] > 0.001:
+                sys.exit(f"{title} {row}: the {key} range is {offsets[key]:.3f} um off the replicas' centroid")
+
+
+def check_pair(nets, pair, track, x0, supply):
+    """Name the input pair's devices by their gate nets and check the ABBA order and its centroids."""
+    names = {nets.at("Metal2", x0, track["INP"]): "A", nets.at("Metal2", x0, track["INM"]): "B", supply: "D"}
+    named = [(device, names.get(nets.gate(device))) for device in pair]
+    if None in [name for _, name in named]:
+        sys.exit("input pair: a gate is on neither input nor the supply")
+    check_order("input pair", named, [PAIR_ORDER])
+    offset = distance(group_centre(named, "A"), group_centre(named, "B"))
+    print(f"input pair: A and B centroids {offset:.3f} um apart")
+    if offset > 0.001:
+        sys.exit("input pair: not common-centroid")
+
+
 # ---------------------------------------------------------------- source unit arrays
 
 def columns():
@@ -435,7 +541,7 @@ def up_array(y0):
         trim = Mos("pmos", *TRIM, cx - 2.53, yt)
         cascode = Mos("pmos", *UP_CASCODE, cx - 1.03, yc)
         for row, device in (("fixed", fixed), ("trim", trim), ("cascode", cascode)):
-            rows[row].append((centre(device), name))
+            rows[row].append(device)
 
         # dummy column: every terminal on VDD
         if name == "D":
@@ -477,10 +583,7 @@ def up_array(y0):
         to_trunk("VDD", rail, ARRAY_X)
         to_trunk("VDD", rail, ARRAY_END, "right")
 
-    check_centroid("up fixed shares", rows["fixed"])
-    check_centroid("up trim shares", rows["trim"])
-    check_centroid("up cascodes", rows["cascode"])
-    return drains, rails[0], ytop + 1.5
+    return drains, rails[0], ytop + 1.5, rows
 
 
 def down_array(y0):
@@ -496,8 +599,8 @@ def down_array(y0):
     for name, cx in columns():
         source = Mos("nmos", *SOURCE, cx - mos_span("nmos", *SOURCE) / 2, ym)
         cascode = Mos("nmos", *DOWN_CASCODE, cx - 1.03, yc)
-        rows["source"].append((centre(source), name))
-        rows["cascode"].append((centre(cascode), name))
+        rows["source"].append(source)
+        rows["cascode"].append(cascode)
 
         # dummy column: every terminal on VSS
         if name == "D":
@@ -532,9 +635,7 @@ def down_array(y0):
         to_trunk("VSS", rail, ARRAY_X)
         to_trunk("VSS", rail, ARRAY_END, "right")
 
-    check_centroid("down sources", rows["source"])
-    check_centroid("down cascodes", rows["cascode"])
-    return drains, rails[1]
+    return drains, rails[1], rows
 
 
 class Channel:
@@ -728,7 +829,6 @@ def replica_amplifier(x0, y0):
     tracks = ["D2", "D1", "VGPA", "RESET_B", "RST", "G7", "VBP", "PARK", "INM", "INP", "S1", "S2"]
     rows = two_rows(x0, y0, lower, upper, tracks, upper_tap="ntap1")
     track, right, supply, placed = rows.track, rows.right, rows.supply, rows.placed
-    check_centroid("input pair", [(centre(device), name) for device, name in zip(placed["upper"][-4:], "ABBA")], "AB")
     check_mirror("load mirror", *placed["lower"][:2])
 
     # degeneration resistor: two series pieces above the pair, S1 and S2 heads on the right
@@ -762,7 +862,7 @@ def replica_amplifier(x0, y0):
     to_trunk("X", track["PARK"], x0, "right")
     to_trunk("VSS", y0 + 0.5, x0, "right")
     to_trunk("VDD", supply, x0 + 1.0, "right")
-    return track, nc_head, d1_tab, supply + 4.5
+    return track, nc_head, d1_tab, supply + 4.5, placed["upper"][-4:]
 
 
 # ---------------------------------------------------------------- capacitors
@@ -799,7 +899,7 @@ def amplifier_caps(amplifier):
     """Zero and Miller caps beside the amplifier."""
     # The kit allows 5625 um2 in one MIM, so the 81.5 um zero cap is two pieces and the
     # 115 um Miller cap four. LVS adds their areas back up.
-    track, nc_head, d1_tab, base = amplifier
+    track, nc_head, d1_tab, base = amplifier[:4]
     xz, yz = ZERO_X + 7.0, base + 2.0
     capacitor_array(81.5, 40.75, xz, yz, 1, 2)
     box("Metal5", RIGHT_TRUNKS["VSS"] - 0.5, yz + 19.5, xz, yz + 20.5)
@@ -830,7 +930,7 @@ def amplifier_caps(amplifier):
 
 def main():
     # draw the down array and its drain tracks
-    down_drains, down_rail = down_array(DOWN_Y)
+    down_drains, down_rail, down_rows = down_array(DOWN_Y)
     below = Channel(DOWN_DRAINS, down_rail + 1.3, 0.8)
 
     # centre the band on the slices' VSS rail, with the up array above its drain tracks
@@ -838,7 +938,7 @@ def main():
     top_edge = half[3]
     yb = snap(max(below.y.values()) + 1.0 + top_edge)
     above = Channel(UP_DRAINS, yb + top_edge + 1.0 + 0.8 * (len(UP_DRAINS) - 1), -0.8)
-    up_drains, up_rail, _ = up_array(snap(max(above.y.values()) + 1.0))
+    up_drains, up_rail, _, up_rows = up_array(snap(max(above.y.values()) + 1.0))
     for net, x, y in up_drains:
         stub(net, x, y, above.reach(net, x))
     for net, x, y in down_drains:
@@ -914,6 +1014,16 @@ def main():
     for number, x in enumerate(band.feeds, 1):
         label(f"IUP{number}", "Metal2", x, above.y[f"IUP{number}"])
         label(f"IDN{number}", "Metal2", x, below.y[f"IDN{number}"])
+
+    # check the matched groups on the drawn wiring
+    nets = Nets()
+    supplies = {net: nets.at("Metal3", LEFT_TRUNKS[net], reached[("left", net)][0]) for net in ("VDD", "VSS")}
+    for title, rows, channel, drains, supply in (("up", up_rows, above, UP_DRAINS, "VDD"),
+                                                 ("down", down_rows, below, DOWN_DRAINS[:5], "VSS")):
+        tracks = {("R" if net.endswith("R") else f"M{net[-1]}"): (min(channel.ends[net]), channel.y[net])
+                  for net in drains}
+        check_array(title, nets, rows, tracks, supplies[supply])
+    check_pair(nets, amplifier[4], amplifier[0], AMPLIFIER_X, supplies["VDD"])
 
     write(OUTPUT)
 
