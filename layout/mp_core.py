@@ -56,7 +56,7 @@ PITCH = 20.1
 UNIT_ORDER = ["D", "R1", "M2", "R2", "M1", "M3", "R3", "M4", "R4", "D"]
 # ranges whose main units must sit on the replicas' centroid
 CENTRED = ("100 uA",)
-PAIR_ORDER = ["A", "B", "B", "A"]
+PAIR_ORDER = ["D", "A", "B", "B", "A", "D"]
 ARRAY_X = 9.0
 ARRAY_END = ARRAY_X + len(UNIT_ORDER) * PITCH
 DOWN_Y = 0.5
@@ -64,9 +64,12 @@ DOWN_Y = 0.5
 SLICE_GAP = 1.25
 # Space the slice's devices 0.75 um apart, not 1.2 um, so that four slices still fit over the arrays.
 SLICE_SPACING = 0.75
+# wells of the amplifier's input pair and its dummies: one a device, equal margins and gaps
+OWN_MARGIN, OWN_GAP = 1.3, 2.8
 AMPLIFIER_X, AMPLIFIER_Y = ARRAY_END + 8.0, 0.5
 ZERO_X = AMPLIFIER_X + 1.0
-MILLER_CAP = (AMPLIFIER_X + 102.0, 1.0)
+# Miller cap: x from the amplifier's D1 tab
+MILLER_CAP = (0.4, 1.0)
 LEFT_TRUNKS = {"VDD": 1.0, "VSS": 2.0, "VBN": 3.0, "VBNC": 4.0, "VBP": 5.0, "VBPC": 6.0, "VGP": 7.0}
 RIGHT_TRUNKS = {net: ARRAY_END + 1.5 + index for index, net in enumerate(("VDD", "VSS", "VBP", "REP", "OUT", "X"))}
 UP_DRAINS = ["IUP1", "IUP2", "IUP3", "IUP4", "IUPR"]
@@ -275,7 +278,8 @@ def two_rows(x0, y0, lower, upper, tracks, upper_tap="ptap1", outward=None, loca
 
     A device is (kind, w, l, ng, gate, even strips, odd strips[, options]); ("gap", d) leaves room.
     Options: "mirror" puts the gate contact on the left and the even-strip stub on the last strip,
-    "well" names the NWell of an upper PMOS (VDD unless given). A terminal goes to its track,
+    "well" names the NWell of an upper PMOS (VDD unless given), "own" gives it a well of its own with
+    equal margins on both sides, at a fixed gap from the well before. A terminal goes to its track,
     else to its tap rail, else to a bus of outward. Tracks in local end at their last stubs.
     A net in links has no track: an M2 strap joins its strips in one row, at their common strap level."""
     outward = outward or {}
@@ -313,7 +317,9 @@ def two_rows(x0, y0, lower, upper, tracks, upper_tap="ptap1", outward=None, loca
         end = max(device.right, gate_x)
         rails = {"VSS": y0 + 0.5} if side == "lower" else {well or "VSS": upper_tap + 0.5}
         inner = lower_top if side == "lower" else upper_bottom
-        if well and wells and wells[-1][0] == well:
+        if well and options.get("own"):
+            wells.append([well, snap(x - OWN_MARGIN), snap(device.right + OWN_MARGIN)])
+        elif well and wells and wells[-1][0] == well:
             wells[-1][2] = end + 0.8
         elif well:
             wells.append([well, min(x, gate_x) - 0.8, end + 0.8])
@@ -350,8 +356,11 @@ def two_rows(x0, y0, lower, upper, tracks, upper_tap="ptap1", outward=None, loca
                 continue
             options = spec[7] if len(spec) > 7 else {}
             well = options.get("well", "VDD") if side == "upper" and spec[0] == "pmos" else None
-            x += 2.4 if well and wells and wells[-1][0] != well else 0
-            x += 0.5 if options.get("mirror") else 0
+            if well and options.get("own") and wells:
+                x = max(x, wells[-1][2] + OWN_GAP + OWN_MARGIN)
+            else:
+                x += 2.4 if well and wells and wells[-1][0] != well else 0
+                x += 0.5 if options.get("mirror") else 0
             x = draw(spec, x, side) + spacing
             right = max(right, x)
 
@@ -508,6 +517,17 @@ def check_pair(nets, pair, track, x0, supply):
     if None in [name for _, name in named]:
         sys.exit("input pair: a gate is on neither input nor the supply")
     check_order("input pair", named, [PAIR_ORDER])
+    wells = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).merged()
+    margins = []
+    for device in pair:
+        inside = db.DPoint(*device_centre(device)).to_itype(layout.dbu)
+        around = [well.bbox().to_dtype(layout.dbu) for well in wells.each() if well.inside(inside)]
+        margins.append(tuple(snap(value) for value in (device.x - around[0].left, around[0].right - device.right)))
+    pitches = {snap(other.x - one.x) for one, other in zip(pair, pair[1:])}
+    print(f"input pair: well margins {' '.join(f'{a:.2f}/{b:.2f}' for a, b in margins)} um, "
+          f"pitch {' '.join(f'{value:.2f}' for value in sorted(pitches))} um")
+    if len(set(margins)) != 1 or len(pitches) != 1:
+        sys.exit("input pair: the devices do not see equal wells and spacing")
     offset = distance(group_centre(named, "A"), group_centre(named, "B"))
     print(f"input pair: A and B centroids {offset:.3f} um apart")
     if offset > 0.001:
@@ -822,14 +842,26 @@ def replica_amplifier(x0, y0):
              ("pmos", 1, 0.13, 1, "RST", "VBP", "G7"),
              ("pmos", 1, 0.13, 1, "RESET_B", "VGPA", "G7"),
              ("pmos", 16, 0.13, 4, "RESET_B", "PARK", "INP"),
-             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1"}),
-             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2"}),
-             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2", "mirror": True}),
-             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "mirror": True})]
+             ("pmos", 20, 2, 4, "VDD", "VDD", "VDD", {"well": "VDD", "own": True}),
+             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "own": True}),
+             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2", "own": True}),
+             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2", "own": True, "mirror": True}),
+             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "own": True, "mirror": True}),
+             ("pmos", 20, 2, 4, "VDD", "VDD", "VDD", {"well": "VDD", "own": True, "mirror": True})]
     tracks = ["D2", "D1", "VGPA", "RESET_B", "RST", "G7", "VBP", "PARK", "INM", "INP", "S1", "S2"]
     rows = two_rows(x0, y0, lower, upper, tracks, upper_tap="ntap1")
     track, right, supply, placed = rows.track, rows.right, rows.supply, rows.placed
     check_mirror("load mirror", *placed["lower"][:2])
+
+    # Tie the end dummies' wells to VDD: the left one across the gap to the reset switches' well,
+    # the right one over the pair on Metal4.
+    left_dummy, right_dummy = placed["upper"][-6], placed["upper"][-1]
+    reset_well = placed["upper"][-7]
+    hwire("Metal2", reset_well.right, left_dummy.x, supply)
+    for dummy in (left_dummy, right_dummy):
+        claim("VDD", dummy.strips[2], supply, supply)
+        via(dummy.strips[2], supply, "Metal2", "Metal4")
+    hwire("Metal4", left_dummy.strips[2], right_dummy.strips[2], supply)
 
     # degeneration resistor: two series pieces above the pair, S1 and S2 heads on the right
     first = Resistor(0.5, 56.5, right + 1.0, supply + 2.0, rotation=1)
@@ -862,7 +894,7 @@ def replica_amplifier(x0, y0):
     to_trunk("X", track["PARK"], x0, "right")
     to_trunk("VSS", y0 + 0.5, x0, "right")
     to_trunk("VDD", supply, x0 + 1.0, "right")
-    return track, nc_head, d1_tab, supply + 4.5, placed["upper"][-4:]
+    return track, nc_head, d1_tab, supply + 4.5, placed["upper"][-6:]
 
 
 # ---------------------------------------------------------------- capacitors
@@ -920,7 +952,7 @@ def amplifier_caps(amplifier):
     top_plate_link(xz - 1.8, yz + 2.0, xz)
 
     # Miller cap: NC on the top plate, D1 on the bottom plate
-    xc, yc = MILLER_CAP
+    xc, yc = snap(d1_tab[0] + MILLER_CAP[0]), MILLER_CAP[1]
     capacitor_array(57.5, 57.5, xc, yc, 2, 2)
     hwire("TopMetal1", nc_head[0], xc, nc_head[1], 1.64)
     bottom_plate_link(d1_tab[0], d1_tab[1], xc)

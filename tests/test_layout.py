@@ -60,7 +60,7 @@ def test_swapped_main_and_replica_fail(tmp_path):
 
 # one outer device of the pair with its gate on the other input
 def test_pair_gate_on_the_wrong_input_fails(tmp_path):
-    old = '("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1"}),'
+    old = '("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "own": True}),'
     result = draw(tmp_path, [(old, old.replace('"INP"', '"INM"'))])
     assert result.returncode != 0
     assert "input pair" in result.stderr
