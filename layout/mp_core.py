@@ -54,6 +54,9 @@ DOWN_CASCODE = (10, 0.5, 2)
 # Keep the pSD of neighbouring 8-finger fixed shares 0.4 um apart (pSD.b).
 PITCH = 20.1
 UNIT_ORDER = ["D", "R1", "M2", "R2", "M1", "M3", "R3", "M4", "R4", "D"]
+# ranges whose main units must sit on the replicas' centroid
+CENTRED = ("100 uA",)
+PAIR_ORDER = ["D", "A", "B", "B", "A", "D"]
 ARRAY_X = 9.0
 ARRAY_END = ARRAY_X + len(UNIT_ORDER) * PITCH
 DOWN_Y = 0.5
@@ -61,9 +64,12 @@ DOWN_Y = 0.5
 SLICE_GAP = 1.25
 # Space the slice's devices 0.75 um apart, not 1.2 um, so that four slices still fit over the arrays.
 SLICE_SPACING = 0.75
+# wells of the amplifier's input pair and its dummies: one a device, equal margins and gaps
+OWN_MARGIN, OWN_GAP = 1.3, 2.8
 AMPLIFIER_X, AMPLIFIER_Y = ARRAY_END + 8.0, 0.5
 ZERO_X = AMPLIFIER_X + 1.0
-MILLER_CAP = (AMPLIFIER_X + 102.0, 1.0)
+# Miller cap: x from the amplifier's D1 tab
+MILLER_CAP = (0.4, 1.0)
 LEFT_TRUNKS = {"VDD": 1.0, "VSS": 2.0, "VBN": 3.0, "VBNC": 4.0, "VBP": 5.0, "VBPC": 6.0, "VGP": 7.0}
 RIGHT_TRUNKS = {net: ARRAY_END + 1.5 + index for index, net in enumerate(("VDD", "VSS", "VBP", "REP", "OUT", "X"))}
 UP_DRAINS = ["IUP1", "IUP2", "IUP3", "IUP4", "IUPR"]
@@ -272,7 +278,8 @@ def two_rows(x0, y0, lower, upper, tracks, upper_tap="ptap1", outward=None, loca
 
     A device is (kind, w, l, ng, gate, even strips, odd strips[, options]); ("gap", d) leaves room.
     Options: "mirror" puts the gate contact on the left and the even-strip stub on the last strip,
-    "well" names the NWell of an upper PMOS (VDD unless given). A terminal goes to its track,
+    "well" names the NWell of an upper PMOS (VDD unless given), "own" gives it a well of its own with
+    equal margins on both sides, at a fixed gap from the well before. A terminal goes to its track,
     else to its tap rail, else to a bus of outward. Tracks in local end at their last stubs.
     A net in links has no track: an M2 strap joins its strips in one row, at their common strap level."""
     outward = outward or {}
@@ -310,7 +317,9 @@ def two_rows(x0, y0, lower, upper, tracks, upper_tap="ptap1", outward=None, loca
         end = max(device.right, gate_x)
         rails = {"VSS": y0 + 0.5} if side == "lower" else {well or "VSS": upper_tap + 0.5}
         inner = lower_top if side == "lower" else upper_bottom
-        if well and wells and wells[-1][0] == well:
+        if well and options.get("own"):
+            wells.append([well, snap(x - OWN_MARGIN), snap(device.right + OWN_MARGIN)])
+        elif well and wells and wells[-1][0] == well:
             wells[-1][2] = end + 0.8
         elif well:
             wells.append([well, min(x, gate_x) - 0.8, end + 0.8])
@@ -347,8 +356,11 @@ def two_rows(x0, y0, lower, upper, tracks, upper_tap="ptap1", outward=None, loca
                 continue
             options = spec[7] if len(spec) > 7 else {}
             well = options.get("well", "VDD") if side == "upper" and spec[0] == "pmos" else None
-            x += 2.4 if well and wells and wells[-1][0] != well else 0
-            x += 0.5 if options.get("mirror") else 0
+            if well and options.get("own") and wells:
+                x = max(x, wells[-1][2] + OWN_GAP + OWN_MARGIN)
+            else:
+                x += 2.4 if well and wells and wells[-1][0] != well else 0
+                x += 0.5 if options.get("mirror") else 0
             x = draw(spec, x, side) + spacing
             right = max(right, x)
 
@@ -408,6 +420,120 @@ def check_mirror(title, left, right, *pairs):
     return axis
 
 
+# The drawn wiring from poly to Metal4, without diffusion, so that every source/drain strip is a
+# node of its own and a group is read from where its strips are wired, not from the placement list.
+CONDUCTORS = [("GatPoly", (5, 0)), ("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)),
+              ("Via2", (29, 0)), ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0))]
+
+
+class Nets:
+    """Nets of the drawn top cell, probed by point."""
+
+    def __init__(self):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.regions = {name: self.l2n.make_layer(layout.layer(*spec), name) for name, spec in CONDUCTORS}
+        chain = list(self.regions.values())
+        for region in chain:
+            self.l2n.connect(region)
+        for lower, upper in zip(chain, chain[1:]):
+            self.l2n.connect(lower, upper)
+        self.l2n.extract_netlist()
+
+    def at(self, layer, x, y):
+        net = self.l2n.probe_net(self.regions[layer], db.DPoint(x, y))
+        if net is None:
+            sys.exit(f"nothing on {layer} at ({x:.3f}, {y:.3f}) um")
+        return net.circuit().name, net.cluster_id
+
+    def strip(self, device, index):
+        return self.at("Metal1", device.strips[index], device.y + device.h / 2)
+
+    def gate(self, device):
+        left, right = device.gates[0]
+        return self.at("GatPoly", (left + right) / 2, device.y + device.h / 2)
+
+
+def device_centre(device):
+    return centre(device), device.y + device.h / 2
+
+
+def group_centre(named, prefix):
+    points = [device_centre(device) for device, name in named if name.startswith(prefix)]
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
+
+
+def distance(one, other):
+    return ((one[0] - other[0]) ** 2 + (one[1] - other[1]) ** 2) ** 0.5
+
+
+def check_order(title, named, expected):
+    """Stop unless each row of (device, traced name) reads as expected, from left to right and bottom to top."""
+    rows = {}
+    for device, name in named:
+        rows.setdefault(snap(device.y), []).append((device.x, name))
+    drawn = [[name for _, name in sorted(row)] for _, row in sorted(rows.items())]
+    for index, (row, wanted) in enumerate(zip(drawn, expected)):
+        print(f"{title}, row {index + 1}: {' '.join(row)}")
+        if row != wanted:
+            sys.exit(f"{title}, row {index + 1}: drawn {' '.join(row)}, meant {' '.join(wanted)}")
+    if len(drawn) != len(expected):
+        sys.exit(f"{title}: {len(drawn)} rows drawn, {len(expected)} meant")
+
+
+def check_array(title, nets, rows, tracks, supply):
+    """Name every device of an array by the drain track its cascode reaches, then check each row's order and
+    the centroids of both ranges: unit M1 (25 uA) and M1 to M4 (100 uA) against the replica group."""
+    named_tracks = {nets.at("Metal2", x, y): unit for unit, (x, y) in tracks.items()}
+    named_tracks[supply] = "D"
+    cascodes = []
+    for device in rows["cascode"]:
+        unit = named_tracks.get(nets.strip(device, 1))
+        if unit is None:
+            sys.exit(f"{title} cascodes: the drain at x = {device.x:.3f} um reaches no drain track")
+        cascodes.append((device, unit))
+    by_source = {nets.strip(device, 0): unit for device, unit in cascodes if unit != "D"}
+    by_source[supply] = "D"
+    expected = [name.rstrip("1234") if name.startswith("R") else name for name in UNIT_ORDER]
+    for row, devices in rows.items():
+        named = cascodes if row == "cascode" else [(device, by_source.get(nets.strip(device, 1))) for device in devices]
+        for device, unit in named:
+            if unit is None:
+                sys.exit(f"{title} {row}: the drain at x = {device.x:.3f} um reaches no cascode of a unit")
+        check_order(f"{title} {row}", named, [expected])
+        replicas = group_centre(named, "R")
+        offsets = {"25 uA": distance(group_centre(named, "M1"), replicas),
+                   "100 uA": distance(group_centre(named, "M"), replicas)}
+        print(f"{title} {row}: main units from the replicas' centroid, "
+              + ", ".join(f"{key} {value:.3f} um" for key, value in offsets.items()))
+        for key in CENTRED:
+            if offsets[key] > 0.001:
+                sys.exit(f"{title} {row}: the {key} range is {offsets[key]:.3f} um off the replicas' centroid")
+
+
+def check_pair(nets, pair, track, x0, supply):
+    """Name the input pair's devices by their gate nets and check the ABBA order and its centroids."""
+    names = {nets.at("Metal2", x0, track["INP"]): "A", nets.at("Metal2", x0, track["INM"]): "B", supply: "D"}
+    named = [(device, names.get(nets.gate(device))) for device in pair]
+    if None in [name for _, name in named]:
+        sys.exit("input pair: a gate is on neither input nor the supply")
+    check_order("input pair", named, [PAIR_ORDER])
+    wells = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).merged()
+    margins = []
+    for device in pair:
+        inside = db.DPoint(*device_centre(device)).to_itype(layout.dbu)
+        around = [well.bbox().to_dtype(layout.dbu) for well in wells.each() if well.inside(inside)]
+        margins.append(tuple(snap(value) for value in (device.x - around[0].left, around[0].right - device.right)))
+    pitches = {snap(other.x - one.x) for one, other in zip(pair, pair[1:])}
+    print(f"input pair: well margins {' '.join(f'{a:.2f}/{b:.2f}' for a, b in margins)} um, "
+          f"pitch {' '.join(f'{value:.2f}' for value in sorted(pitches))} um")
+    if len(set(margins)) != 1 or len(pitches) != 1:
+        sys.exit("input pair: the devices do not see equal wells and spacing")
+    offset = distance(group_centre(named, "A"), group_centre(named, "B"))
+    print(f"input pair: A and B centroids {offset:.3f} um apart")
+    if offset > 0.001:
+        sys.exit("input pair: not common-centroid")
+
+
 # ---------------------------------------------------------------- source unit arrays
 
 def columns():
@@ -435,7 +561,7 @@ def up_array(y0):
         trim = Mos("pmos", *TRIM, cx - 2.53, yt)
         cascode = Mos("pmos", *UP_CASCODE, cx - 1.03, yc)
         for row, device in (("fixed", fixed), ("trim", trim), ("cascode", cascode)):
-            rows[row].append((centre(device), name))
+            rows[row].append(device)
 
         # dummy column: every terminal on VDD
         if name == "D":
@@ -477,10 +603,7 @@ def up_array(y0):
         to_trunk("VDD", rail, ARRAY_X)
         to_trunk("VDD", rail, ARRAY_END, "right")
 
-    check_centroid("up fixed shares", rows["fixed"])
-    check_centroid("up trim shares", rows["trim"])
-    check_centroid("up cascodes", rows["cascode"])
-    return drains, rails[0], ytop + 1.5
+    return drains, rails[0], ytop + 1.5, rows
 
 
 def down_array(y0):
@@ -496,8 +619,8 @@ def down_array(y0):
     for name, cx in columns():
         source = Mos("nmos", *SOURCE, cx - mos_span("nmos", *SOURCE) / 2, ym)
         cascode = Mos("nmos", *DOWN_CASCODE, cx - 1.03, yc)
-        rows["source"].append((centre(source), name))
-        rows["cascode"].append((centre(cascode), name))
+        rows["source"].append(source)
+        rows["cascode"].append(cascode)
 
         # dummy column: every terminal on VSS
         if name == "D":
@@ -532,9 +655,7 @@ def down_array(y0):
         to_trunk("VSS", rail, ARRAY_X)
         to_trunk("VSS", rail, ARRAY_END, "right")
 
-    check_centroid("down sources", rows["source"])
-    check_centroid("down cascodes", rows["cascode"])
-    return drains, rails[1]
+    return drains, rails[1], rows
 
 
 class Channel:
@@ -721,15 +842,26 @@ def replica_amplifier(x0, y0):
              ("pmos", 1, 0.13, 1, "RST", "VBP", "G7"),
              ("pmos", 1, 0.13, 1, "RESET_B", "VGPA", "G7"),
              ("pmos", 16, 0.13, 4, "RESET_B", "PARK", "INP"),
-             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1"}),
-             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2"}),
-             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2", "mirror": True}),
-             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "mirror": True})]
+             ("pmos", 20, 2, 4, "VDD", "VDD", "VDD", {"well": "VDD", "own": True}),
+             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "own": True}),
+             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2", "own": True}),
+             ("pmos", 20, 2, 4, "INM", "S2", "D2", {"well": "S2", "own": True, "mirror": True}),
+             ("pmos", 20, 2, 4, "INP", "S1", "D1", {"well": "S1", "own": True, "mirror": True}),
+             ("pmos", 20, 2, 4, "VDD", "VDD", "VDD", {"well": "VDD", "own": True, "mirror": True})]
     tracks = ["D2", "D1", "VGPA", "RESET_B", "RST", "G7", "VBP", "PARK", "INM", "INP", "S1", "S2"]
     rows = two_rows(x0, y0, lower, upper, tracks, upper_tap="ntap1")
     track, right, supply, placed = rows.track, rows.right, rows.supply, rows.placed
-    check_centroid("input pair", [(centre(device), name) for device, name in zip(placed["upper"][-4:], "ABBA")], "AB")
     check_mirror("load mirror", *placed["lower"][:2])
+
+    # Tie the end dummies' wells to VDD: the left one across the gap to the reset switches' well,
+    # the right one over the pair on Metal4.
+    left_dummy, right_dummy = placed["upper"][-6], placed["upper"][-1]
+    reset_well = placed["upper"][-7]
+    hwire("Metal2", reset_well.right, left_dummy.x, supply)
+    for dummy in (left_dummy, right_dummy):
+        claim("VDD", dummy.strips[2], supply, supply)
+        via(dummy.strips[2], supply, "Metal2", "Metal4")
+    hwire("Metal4", left_dummy.strips[2], right_dummy.strips[2], supply)
 
     # degeneration resistor: two series pieces above the pair, S1 and S2 heads on the right
     first = Resistor(0.5, 56.5, right + 1.0, supply + 2.0, rotation=1)
@@ -762,7 +894,7 @@ def replica_amplifier(x0, y0):
     to_trunk("X", track["PARK"], x0, "right")
     to_trunk("VSS", y0 + 0.5, x0, "right")
     to_trunk("VDD", supply, x0 + 1.0, "right")
-    return track, nc_head, d1_tab, supply + 4.5
+    return track, nc_head, d1_tab, supply + 4.5, placed["upper"][-6:]
 
 
 # ---------------------------------------------------------------- capacitors
@@ -799,7 +931,7 @@ def amplifier_caps(amplifier):
     """Zero and Miller caps beside the amplifier."""
     # The kit allows 5625 um2 in one MIM, so the 81.5 um zero cap is two pieces and the
     # 115 um Miller cap four. LVS adds their areas back up.
-    track, nc_head, d1_tab, base = amplifier
+    track, nc_head, d1_tab, base = amplifier[:4]
     xz, yz = ZERO_X + 7.0, base + 2.0
     capacitor_array(81.5, 40.75, xz, yz, 1, 2)
     box("Metal5", RIGHT_TRUNKS["VSS"] - 0.5, yz + 19.5, xz, yz + 20.5)
@@ -820,7 +952,7 @@ def amplifier_caps(amplifier):
     top_plate_link(xz - 1.8, yz + 2.0, xz)
 
     # Miller cap: NC on the top plate, D1 on the bottom plate
-    xc, yc = MILLER_CAP
+    xc, yc = snap(d1_tab[0] + MILLER_CAP[0]), MILLER_CAP[1]
     capacitor_array(57.5, 57.5, xc, yc, 2, 2)
     hwire("TopMetal1", nc_head[0], xc, nc_head[1], 1.64)
     bottom_plate_link(d1_tab[0], d1_tab[1], xc)
@@ -830,7 +962,7 @@ def amplifier_caps(amplifier):
 
 def main():
     # draw the down array and its drain tracks
-    down_drains, down_rail = down_array(DOWN_Y)
+    down_drains, down_rail, down_rows = down_array(DOWN_Y)
     below = Channel(DOWN_DRAINS, down_rail + 1.3, 0.8)
 
     # centre the band on the slices' VSS rail, with the up array above its drain tracks
@@ -838,7 +970,7 @@ def main():
     top_edge = half[3]
     yb = snap(max(below.y.values()) + 1.0 + top_edge)
     above = Channel(UP_DRAINS, yb + top_edge + 1.0 + 0.8 * (len(UP_DRAINS) - 1), -0.8)
-    up_drains, up_rail, _ = up_array(snap(max(above.y.values()) + 1.0))
+    up_drains, up_rail, _, up_rows = up_array(snap(max(above.y.values()) + 1.0))
     for net, x, y in up_drains:
         stub(net, x, y, above.reach(net, x))
     for net, x, y in down_drains:
@@ -914,6 +1046,16 @@ def main():
     for number, x in enumerate(band.feeds, 1):
         label(f"IUP{number}", "Metal2", x, above.y[f"IUP{number}"])
         label(f"IDN{number}", "Metal2", x, below.y[f"IDN{number}"])
+
+    # check the matched groups on the drawn wiring
+    nets = Nets()
+    supplies = {net: nets.at("Metal3", LEFT_TRUNKS[net], reached[("left", net)][0]) for net in ("VDD", "VSS")}
+    for title, rows, channel, drains, supply in (("up", up_rows, above, UP_DRAINS, "VDD"),
+                                                 ("down", down_rows, below, DOWN_DRAINS[:5], "VSS")):
+        tracks = {("R" if net.endswith("R") else f"M{net[-1]}"): (min(channel.ends[net]), channel.y[net])
+                  for net in drains}
+        check_array(title, nets, rows, tracks, supplies[supply])
+    check_pair(nets, amplifier[4], amplifier[0], AMPLIFIER_X, supplies["VDD"])
 
     write(OUTPUT)
 
