@@ -278,23 +278,38 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
    * - R20
      - The layout's centroid check read the script's own list of names and places.
      - medium
-     - Not yet: the check from the drawn connectivity comes with the drawn macro.
-     - Not yet.
+     - layout/mp_core.py traces the drawn wiring from poly to Metal4 and names each array device
+       by the drain track its cascode reaches and each pair device by its gate net; it exits
+       non-zero on a wrong order and prints both ranges' centroid distances. mp_ubuf's script
+       reads its pair's and mirror's gate nets back from the shapes likewise. mp_bias's check still
+       takes the nets from its placement list.
+     - tests/test_layout.py (two columns' drain wiring swapped, a pair gate moved) and
+       tests/test_ubuf_layout.py expect the checks to fail; they pass in ``make test``.
    * - R21
      - In the 25 uA range the one steering unit sat 10 um from the replica's centroid.
      - medium
-     - Not yet: a new unit order comes with the drawn macro.
-     - Not yet; the check of R20 will print each range's centroid distance.
+     - Drafted, not merged: on branch draw-core every unit is two halves in one row, the second
+       half mirrored, with unit 1's halves in the middle (25 uA and 100 uA distances 0.000 um).
+       The down sources become four 5 um fingers so that they halve.
+     - One nominal spo point at tt on the extracted core moved from -4.94 to -9.98 ps at 25 uA
+       (the spo bench without mismatch, as scripts/spo_point.py runs it), about 5 ps of it not yet
+       explained, so the order is
+       held back; the merged core prints 10.05 um at 25 uA and 0.000 um at 100 uA.
    * - R22
      - mp_ramp's input pair had unequal well edges and no dummies.
      - low
-     - Not yet: comes with the drawn macro.
-     - Not yet.
+     - The order is D A B B A D, every device in a well of its own with 1.30 um margins at a
+       15.22 um pitch; the dummies are tied to VDD.
+     - The script checks the order from the gate nets, the well margins and the pitch, and exits
+       non-zero otherwise; ``signoff run signoff/mp_core.toml`` ends SIGNOFF PASS (CI run of
+       6d1d2d1).
    * - R23
      - Half the core was capacitor over empty substrate.
      - medium
-     - Not yet: MIM over the arrays comes with the drawn macro.
-     - Not yet; the core is 51,646 um2 (README).
+     - Drafted, not merged: on branch draw-core the MIM is stacked over the arrays, the slices and
+       the amplifier (215.3 x 133.5 um, 28,741 um2), every capacitor value kept; the stacking moved
+       the nominal offset by -0.82 ps (25 uA) and -0.28 ps (100 uA). It waits for R21's order.
+     - Not yet; the merged core is 474.3 x 118.3 um, 56,090 um2 (README).
    * - R24
      - Figures without their run, and failure notes in the present tense for removed devices.
      - low
@@ -308,10 +323,10 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
        and the model's transistor search take one settled pass, the settled runs go on past six
        cycles only where they must, the model bench runs no whole-macro transient beyond its
        search, and the small configuration runs beside the macro's.
-     - ``.ci/run`` on a fresh clone of f217e1d, alone on 8 cores: 4303 s, spec stage 3780 s, faults
-       332 s; 487 CPU minutes in the spec stage (README, CI time). Open: over the aim even if
-       packed without a gap. That run failed on a race of two fault builds in the kit's PyCell
-       loader, since fixed in layout/mp_core.py and not yet rerun in CI.
+     - ``.ci/run`` on a fresh clone of 6d1d2d1, alone on 8 cores: exit 0 after 4461 s, spec stage
+       3929 s, faults 331 s; 504 CPU minutes in the spec stage (README, CI time). Open: over the
+       aim even if packed without a gap. ngspice's KLU solver took 160.6 s against Sparse's 163.7 s
+       on one spo deck of the extracted core, one core each, so it is no lever.
    * - R26
      - A model with C_S sharing alone cannot reproduce the loaded offset.
      - high
@@ -338,14 +353,14 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
    * - R29
      - Drawing the top and running spo there as well would double the offset searches.
      - medium
-     - Not yet: with the drawn macro the models configuration lists the drawn top, and its own
-       configuration carries one short row.
+     - Not yet: the macro's configuration now simulates the drawn core, buffer and bias as
+       extracted; the top cell and its own configuration with one short row come with the top.
      - Not yet; the README gives the CPU minutes per bench of the last CI run.
    * - R30
      - The drawn macro's area targets did not add up.
      - low
-     - The macro's target is 70,000 um2 (architecture, step 5).
-     - Not yet: the macro's area comes with the drawn macro.
+     - The macro's target is 70,000 um2 (architecture, step 5); the PFD's die is now 40 x 40 um.
+     - Each drawn block's area is in the README. The macro's area comes with the top.
 
 Records outside CI
 ------------------

@@ -25,112 +25,143 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
 
 | block | view | job |
 |---|---|---|
-| mp_bias | xschem | cascoded NMOS and PMOS mirror bias from the 10 uA reference |
+| mp_bias | xschem, drawn by layout/mp_bias.py | cascoded NMOS and PMOS mirror bias from the 10 uA reference |
 | mp_isrc | xschem | four main 25 uA unit pairs (one to each slice) and four replica units; each up unit a fixed share on VBP and a servoed trim share on VGP |
 | mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges, with wide devices where a pulse starts and narrow ones where it ends; EN low parks the slice on X |
 | mp_sw | xschem | replica switches (copies of the slice device, always on) into REP; the spike filter from SN to OUT (R1, 222 ohm rppd) with 4 pF from SN to X |
 | mp_ramp | xschem | replica amplifier with the REP compensation network; while RESET_B is low it parks at its balance point and holds REP at X through a transmission gate (port PARK) |
-| mp_ubuf | xschem | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X (6 pF) |
-| mp_lpf | xschem | 2 kohm rppd and 20 pF cap_cmim, 2 pF cap_cmim in parallel |
+| mp_ubuf | xschem, drawn by layout/mp_ubuf.py | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X (6 pF) |
+| mp_lpf | xschem, drawn by layout/mp_lpf.py | 2 kohm rppd and 20 pF cap_cmim, 2 pF cap_cmim in parallel |
 | mp_core | SPICE (spice/mp_core.spice), drawn by layout/mp_core.py | mp_isrc, four mp_slice (slice 1 always on, slices 2 to 4 on RANGE), mp_sw and mp_ramp; VGPA, VGP and REP are ports |
-| mp_pfd | SystemVerilog (rtl/mp_pfd.sv) | tri-state PFD of sg13g2 cells with RESET_B; SPICE built by scripts/pfd_spice.py |
+| mp_pfd | SystemVerilog (rtl/mp_pfd.sv), placed and routed by the stock flow | tri-state PFD of sg13g2 cells with RESET_B; SPICE built by scripts/pfd_spice.py |
 | mimic_pump | SPICE (spice/mimic_pump.spice) | the macro: VDD VSS IBIAS REF FB RESET_B RANGE VCTRL |
 
-## Layout of the core
+## Layout
 
 ![mp_core layout](doc/mp_core_layout.png)
 
-`make gds` runs layout/mp_core.py, which places the kit's PCells one at a time and writes
-build/gds/mp_core.gds (436.8 x 118.3 um, 51,646 um2, the area as `signoff run signoff/mp_core.toml`
-prints it in the CI run of f217e1d). The main and replica up units sit in one
-common-centroid row with dummies at its ends, the down units and their cascodes likewise, the four
-slices are mirrored about the core's centre line, and mp_ramp's input pair is common-centroid. LVS
-merges parallel devices and cannot see the centroid order, so the script checks the order itself
-and prints it. The picture is made by `make layout-png` (scripts/layout_png.py) from that GDS.
-`signoff run signoff/mp_core.toml` judges the drawn core alone: DRC, LVS against
-build/lvs/mp_core.spice (the leaf netlists and spice/mp_core.spice), capacitance extraction, and
-its locked row, the core's mismatch over 0.30 to 0.50 V in both ranges, fed by mp_bias and loaded
-by mp_ubuf. It ends SIGNOFF PASS, and the planted layout fault (tests/faults/fault_layout.patch,
-slice 1's enable track bridged to RANGE like the other buses) fails its LVS.
+`make gds` runs one script a block in layout/, each placing the kit's PCells and writing
+build/gds/CELL.gds. mp_core.py holds the shape and device helpers that the other scripts import.
+LVS merges parallel devices and cannot see a common-centroid order, so each script checks its
+own matching and exits non-zero when it is wrong. The core's and the buffer's scripts read the
+order back from the drawn wiring (the drain track that each unit's cascode reaches, each pair
+device's gate net). The picture is made by `make layout-png` (scripts/layout_png.py) from the
+core's GDS.
+
+| block | size | area | matching | configuration, row |
+|---|---|---|---|---|
+| mp_core | 474.3 x 118.3 um | 56,090 um2 | main and replica units common-centroid with dummies, slices mirrored, mp_ramp's pair D A B B A D with a well of its own for every device | signoff/mp_core.toml, mismatch |
+| mp_ubuf | 107.4 x 64.4 um | 6,920 um2 | input pair D A B B A A B B A D in one well, mirror D A B A D, C_X and CC stacked over the devices | signoff/mp_ubuf.toml, pm_buffer |
+| mp_bias | 60.4 x 22.2 um | 1,344 um2 | split mirror devices common-centroid in an NMOS and a PMOS row with dummies | signoff/mp_bias.toml, startup |
+| mp_lpf | 133.2 x 118.2 um | 15,742 um2 | R1 between two dummies under C1 | signoff/mp_lpf.toml, own rows lpf_named and lpf_layout |
+| mp_pfd | 40 x 40 um | 1,600 um2 | stock flow; up and down paths mirrored about the die's middle | signoff/mimic_pump.toml, pfd_flow |
+
+The areas are those that `signoff run` prints for each configuration in the CI run of
+6d1d2d1. Each configuration judges its block alone: DRC, LVS against build/lvs/CELL.spice
+(the leaf netlists without their estimated wire loads, and for the core spice/mp_core.spice),
+capacitance extraction, and its row, with the block's neighbours in the macro as schematics.
+The core's planted layout fault (tests/faults/fault_layout.patch, slice 1's enable track bridged
+to RANGE like the other buses) fails its LVS. The top cell that places the blocks and routes
+them is not drawn yet (signoff/pending), so the blocks add up to 81,696 um2 before the top, and
+the core is over its 30,000 um2 target until its stacked MIM lands (doc/design_review.rst, R21
+and R23).
 
 ## Results
 
-The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit f217e1d
-with an empty HOME (`signoff run signoff/mimic_pump.toml`), with the drawn core as extracted
-(capacitance only), the PFD with its routed wiring from the stock flow's SPEF, and the other
-cells as schematic netlists (leaf cells from xschem, PFD from Yosys). Every transistor row of
-the macro saw the extracted mp_core. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C),
-ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), both ranges. The worst value over corners and
-ranges is given with where it occurred, and the range of all values after the status.
+The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit 6d1d2d1
+with an empty HOME (`signoff run signoff/mimic_pump.toml`), with the drawn core, buffer and
+bias as extracted (capacitance only), the PFD with its routed wiring from the stock flow's SPEF,
+and the loop filter as its schematic (leaf cells from xschem, PFD from Yosys). "Extracted" below
+means that row saw those three extracted blocks. The top cell's wiring between the blocks is not
+drawn yet. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C) and
+ff_hot (1.26 V, 85 C), both ranges. The worst value over corners and ranges is given with where
+it occurred, and the range of all values after the status.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.81 % | tt, 100 uA | extracted | met (3.44 % to 9.81 %) |
-| function: the same at every corner | at most 15 % | 14.35 % | ss_hot, 100 uA | extracted | met (2.79 % to 14.35 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.85 % | tt, 100 uA | extracted | met (3.39 % to 9.85 %) |
+| function: the same at every corner | at most 15 % | 14.57 % | ss_hot, 100 uA | extracted | met (2.74 % to 14.57 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.429 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +8.17 ps | ss_cold, 100 uA | extracted | met (-6.30 ps to +8.17 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.29 mV | ff_hot, 100 uA | extracted | met (3.18 mV to 3.29 mV) |
-| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.7 deg | ff_hot, 25 uA | extracted | met (70.7 deg to 95.0 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 66.5 deg | ff_hot, 25 uA | extracted | met (66.5 deg to 82.2 deg) |
-| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.047 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +2.66 ps | ff_hot, 100 uA | model and extracted | missed (+0.96 ps to +2.66 ps) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.542 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +8.86 ps | ss_cold, 100 uA | extracted | met (-5.25 ps to +8.86 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.21 mV | ss_cold, 100 uA | extracted | met (3.10 mV to 3.21 mV) |
+| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 65.0 deg | ff_hot, 25 uA | extracted | met (65.0 deg to 80.2 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.38 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.38 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.046 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.19 ps | ff_hot, 100 uA | model and extracted | missed (+1.20 ps to +2.19 ps at six points; ss_hot not measured, see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
-| flow_setup_slack: 5 % derate | at least 0 ns | 0.611 ns | tt | routed PFD | met |
-| flow_hold_slack: 5 % derate | at least 0 ns | 0.276 ns | tt | routed PFD | met |
+| flow_setup_slack: 5 % derate | at least 0 ns | 0.624 ns | tt | routed PFD | met |
+| flow_hold_slack: 5 % derate | at least 0 ns | 0.270 ns | tt | routed PFD | met |
 | stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
 | own acquire: from 0 V to 0.30 V | at most 4 us | 1.17 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.17 us) |
-| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.811 mV | ff_hot, 25 uA | extracted | met (0.018 mV to 0.811 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | -0.10 % | ff_hot, 100 uA | extracted | met (-0.10 % to +21.79 %) |
-| own spo_slope: signed slope error | at most +15 % | +21.79 % | ss_hot, 100 uA | extracted | missed (-0.10 % to +21.79 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +15.85 ps | tt, 100 uA sample 4 | extracted | missed (-10.19 ps to +15.85 ps) |
+| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.794 mV | ff_hot, 25 uA | extracted | met (0.017 mV to 0.794 mV) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +7.87 % | ff_hot, 100 uA | extracted | met (+7.87 % to +21.5 %) |
+| own spo_slope: signed slope error | at most +15 % | +21.5 % | ss_hot, 100 uA | extracted | missed (+7.87 % to +21.5 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +25.86 ps | tt, 25 uA sample 4 | extracted | missed (-20.44 ps to +25.86 ps) |
 
 signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
-rows, because mp_bias, mp_ubuf, mp_lpf and the PFD have no layout; the runs' cells.spice holds
-the extracted mp_core. The three missed rows stand in `signoff/pending` with their best figures:
+rows, because the filter and the PFD have no layout in that configuration; the runs' cells.spice
+holds the extracted core, buffer and bias. The three missed rows stand in `signoff/pending`:
 spo_mismatch and model_spo after three recorded attempts each, spo_slope after one attempt on
-the extracted core (three on the schematic) (`doc/failures.md`). The run ends SIGNOFF OPEN, and
-`signoff run signoff/mp_core.toml` ends SIGNOFF PASS. The design failures met so far, with cause
-and fix, and the records of each attempt are in `doc/failures.md`, and every review finding is
-listed with the run that covers it in `doc/design_review.rst`. The datasheet is
-`doc/datasheet.md`.
+the extracted core (three on the schematic) (`doc/failures.md`). In this run model_spo gave no
+value at ss_hot in either range, because the model's fit of the extracted buffer's admittance
+by two poles missed by 10.5 %, and spo_mismatch spread far wider than in the CI run of f217e1d
+(-10.19 to +15.85 ps); both are open in `doc/failures.md`. The run ends SIGNOFF OPEN, and
+`signoff run` ends SIGNOFF PASS for each drawn block (signoff/mp_core.toml, mp_ubuf, mp_bias,
+mp_lpf):
+
+| block, row | limit | worst | where | status |
+|---|---|---|---|---|
+| mp_core, mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | met |
+| mp_ubuf, pm_buffer with its load in the macro | at least 55 deg | 65.1 deg | ff_hot, 25 uA | met (65.1 to 80.3 deg) |
+| mp_bias, startup of the bias alone | at most 5 us | 3.07 us | ff_hot | met (2.43 to 3.07 us) |
+| mp_lpf, own lpf_named: against 2 kohm, 20 pF and 2 pF | at most 10 % | 1.42 % | tt | met |
+| mp_lpf, own lpf_layout: drawn against its schematic | at most 3 % | 0.33 % | ff_hot | met |
+
+The design failures met so far, with cause and fix, and the records of each attempt are in
+`doc/failures.md`, and every review finding is listed with the run that covers it in
+`doc/design_review.rst`. The datasheet is `doc/datasheet.md`.
 
 ### CI time
 
-`.ci/run` on a fresh clone of commit f217e1d with an empty HOME, alone on 8 cores, took 4303 s
-(71.7 min): the main job on the power bench, the flow, the build and the tests about 3 min, the
-macro's spec stage 3780 s and its faults 332 s, with mp_core's configuration beside them. It
-exited 1: the model fault's build failed, because two fault copies ran the layout script at once
-and the kit's PyCell library shares one temporary file (doc/failures.md). layout/mp_core.py now
-gives each run its own temporary folder; two builds at once then passed, but .ci/run was not run
-again on that fix. The 30 min aim (R25) is not met: the table below, from that run's folders
-(`python3 scripts/bench_minutes.py build/signoff/mimic_pump`), adds up to 487 CPU minutes for
-the spec stage, 61 min on 8 cores even if packed without a gap, and the 25 uA acquire runs
-(27 min each) started 37 min into the stage, since the benches start in the configuration's
-order.
+`.ci/run` on a fresh clone of commit 6d1d2d1 with an empty HOME, alone on 8 cores, took 4461 s
+(74.4 min) and exited 0: the main job on the power bench, the flow, the build and the tests about
+4 min, the macro's spec stage 3929 s and its faults 331 s, with the four block configurations
+beside them. The 30 min aim (R25) is not met. The table below, from that run's folders
+(`python3 scripts/bench_minutes.py build/signoff/NAME`), adds up to 504 CPU minutes for the
+macro's spec stage, 63 min on 8 cores even if packed without a gap. The acquire bench, listed
+first in the configuration, still started about 40 min into the stage, so the order of the list
+does not set the order of the runs.
 
-| bench, stage | runs | CPU minutes | longest run (min) |
-|---|---|---|---|
-| spo , spec | 20 | 159.1 | 11.4 |
-| acquire , spec | 8 | 127.1 | 27.0 |
-| model , spec | 8 | 77.1 | 10.9 |
-| function , spec | 8 | 53.0 | 6.8 |
-| ripple , spec | 4 | 34.0 | 9.5 |
-| startup , spec | 8 | 12.0 | 1.7 |
-| startup , faults | 8 | 10.8 | 1.6 |
-| mismatch , spec | 38 | 7.2 | 0.3 |
-| pm_buffer , spec | 8 | 6.7 | 1.2 |
-| pm_replica , spec | 8 | 6.3 | 1.0 |
-| hold , spec | 8 | 1.8 | 0.3 |
-| power , spec | 1 | 1.4 | 1.4 |
-| noise , spec | 8 | 0.9 | 0.1 |
-| pfd_tb , spec | 1 | 0.0 | 0.0 |
-| pfd_tb , faults | 1 | 0.0 | 0.0 |
-| pfd_flow , spec | 1 | 0.0 | 0.0 |
+| configuration | stage | bench | runs | CPU minutes | longest run (min) |
+|---|---|---|---|---|---|
+| mimic_pump | spec | spo | 20 | 173.3 | 13.6 |
+| mimic_pump | spec | acquire | 8 | 126.1 | 28.7 |
+| mimic_pump | spec | model | 8 | 67.3 | 10.5 |
+| mimic_pump | spec | function | 8 | 62.1 | 8.8 |
+| mimic_pump | spec | ripple | 4 | 36.8 | 10.6 |
+| mimic_pump | spec | startup | 8 | 11.4 | 1.5 |
+| mimic_pump | faults | startup | 8 | 10.4 | 1.4 |
+| mimic_pump | spec | pm_replica | 8 | 8.2 | 1.4 |
+| mimic_pump | spec | mismatch | 38 | 7.7 | 0.3 |
+| mimic_pump | spec | pm_buffer | 8 | 7.0 | 1.1 |
+| mimic_pump | spec | hold | 8 | 1.8 | 0.3 |
+| mimic_pump | faults | mismatch | 8 | 1.7 | 0.3 |
+| mimic_pump | spec | power | 1 | 1.2 | 1.2 |
+| mimic_pump | spec | noise | 8 | 0.8 | 0.1 |
+| mimic_pump | spec, faults | pfd_tb, pfd_flow | 3 | 0.0 | 0.0 |
+| mp_ubuf | spec | pm_buffer | 8 | 12.2 | 2.0 |
+| mp_core | spec | mismatch | 8 | 4.0 | 1.3 |
+| mp_bias | spec | startup | 4 | 2.0 | 0.8 |
+| mp_lpf | spec | lpf | 4 | 0.2 | 0.1 |
+
+Against the CI run of f217e1d (487 CPU minutes in the spec stage), the extracted buffer and
+bias added about 17 CPU minutes, most of it in spo (+14) and function (+9), with model 10 less
+because two of its runs stopped early (see Results).
 
 ## Departures from the plan
 
@@ -165,8 +196,10 @@ order.
   the 4 pF returns to X, which follows VCTRL, so the loop filter is unchanged at loop frequencies.
 - The PFD detects both-set on Q_N with two NOR gates of equal load, and ends the pulses through a
   gated path rather than through the flip-flops' own reset, which alone gave a 690 ps overlap.
-- The core is drawn (layout/mp_core.py) and every row of the macro runs on its extracted
-  netlist. In each slice the source feed runs between the quiet EN and SN tracks, away from the
+- Every block is drawn, and the macro's rows run on the extracted core, buffer and bias. The
+  filter's drawn view is judged by its own configuration, and the macro's benches keep its
+  schematic, because they read the pump current from the filter's elements and start its inner
+  node NZ, which the extraction renames. The top cell is not drawn yet (signoff/pending). In each slice the source feed runs between the quiet EN and SN tracks, away from the
   gate tracks, whose edge coupling had moved the offset by 15 to 18 ps (doc/failures.md).
 
 ## Running it
@@ -176,8 +209,8 @@ corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means tha
 failed stands in `signoff/pending`.
 
 Run the main job, which builds everything that the sign-off configuration names (the leaf
-netlists from xschem, the PFD's run through the stock flow for its routed wiring, the core's GDS
-from layout/mp_core.py and its LVS netlist) and runs every bench once on the whole macro at
+netlists from xschem, the PFD's run through the stock flow for its routed wiring, each drawn
+block's GDS from layout/ and its LVS netlist) and runs every bench once on the whole macro at
 typical, without mismatch samples, printing the table of results:
 
     make table
@@ -199,9 +232,14 @@ sign-off (all four corners, both ranges, the Monte Carlo rows); both build first
 as `make table` does. CI (`.ci/run`) installs the Python packages, runs the main job `make table`
 from its clean checkout on the power bench alone (so that a build step that the main job lacks
 fails CI), builds everything from source (netlists, the PFD's flow and SPICE with its routed
-wiring, the core's GDS), runs the tests and then `signoff run` on every configuration in
-signoff/: `signoff/mimic_pump.toml` (the macro, on the extracted core) and, beside it on one
-core, `signoff/mp_core.toml` (the drawn core alone).
+wiring, the drawn blocks' GDS), runs the tests and then `signoff run` on every configuration in
+signoff/: `signoff/mimic_pump.toml` (the macro, on the extracted core, buffer and bias) and,
+beside it on one core each, the drawn blocks alone (`signoff/mp_core.toml`,
+`signoff/mp_ubuf.toml`, `signoff/mp_bias.toml` and `signoff/mp_lpf.toml`).
+
+`make spo-point CORE=extracted` runs the spo bench once in each range at tt without mismatch on
+the drawn blocks' extracted netlists (scripts/spo_point.py), about 8 min on two cores, which
+shows what a layout change does to the offset before the whole sign-off.
 
 ## Planted faults
 
@@ -210,9 +248,9 @@ deliberate test bug, and each must turn a passing row into a failing one.
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of f217e1d) |
-| tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (21.5 to 21.8 % at 25 uA, 5.1 to 5.4 % at 100 uA on a patched copy of d56b661; in the CI run of f217e1d its build failed, see CI time) |
-| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs) |
+| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of 6d1d2d1) |
+| tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (5.08 to 21.75 % over the corners and ranges, every point outside, CI run of 6d1d2d1) |
+| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs, CI run of 6d1d2d1) |
 | tests/faults/fault_layout.patch (signoff/mp_core.toml) | slice 1's enable track bridged to RANGE | LVS of mp_core |
 
 ## PFD and its flow
@@ -228,9 +266,15 @@ don't-touch after synthesis, the clock nets kept out of the tree, then OpenSTA a
 the routed database with extracted parasitics (slow with R and C scaled by 1.11, fast by 0.89), and
 a comparison of the routed database with the source netlist, which fails on any difference. The
 bench pfd_flow judges its figures: 0 route DRC errors, 0 antenna violations, 0 slew, capacitance
-and fanout violations, 0 netlist differences, setup slack 0.611 ns (slow) and hold slack 0.276 ns
-(fast); REF to UP minus FB to DN is -2.4 ps (slow) and -0.7 ps (fast) (`make flow` inside `.ci/run`
-on a fresh clone of f217e1d, where the flow took 71 s).
+and fanout violations, 0 netlist differences, setup slack 0.624 ns (slow) and hold slack 0.270 ns
+(fast); REF to UP minus FB to DN is +4.8 ps (slow) and +1.1 ps (fast) (`make flow` inside `.ci/run`
+on a fresh clone of 6d1d2d1, where the flow took 63 s).
+
+The PFD's die is 40 x 40 um with a core of 32 x 32 um. flow/pdn.tcl gives it Metal1 rails and
+TopMetal1 straps without a ring, since the macro's top feeds the straps, and flow/io.tcl places
+UP, UPB, DN and DNB side by side on the right edge, facing the core, with REF and UP above the
+die's middle and FB and DN below it, so that the up and down paths mirror each other. The routed
+wiring is 28.9 fF in all, against 42.8 fF on the 100 x 100 um die (doc/failures.md).
 
 ## Real-number model
 
@@ -294,11 +338,11 @@ Verilog 13, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout's P
 | spice/ | hand-written SPICE of mp_core and mimic_pump |
 | rtl/ | the PFD netlist |
 | model/ | the real-number model of the macro and the PFD's behavioural model |
-| flow/ | the PFD's stock-flow script, its config, SDC, hooks, per-corner OpenSTA script and netlist comparison |
-| layout/ | layout/mp_core.py, the script that draws the core |
+| flow/ | the PFD's stock-flow script, its config, SDC, pin constraints, supply grid, hooks, per-corner OpenSTA script and netlist comparison |
+| layout/ | one script a drawn block: mp_core.py (with the shape and device helpers that the others import), mp_ubuf.py, mp_bias.py, mp_lpf.py |
 | benches/ | ngspice decks (benches/frame.inc is the common bench frame), the PFD's Icarus testbench (benches/pfd_tb) and the model's testbenches (benches/model) |
 | mimic/ | measurement code (raw files, extractors), the command benches spo, ripple, model, pfd_tb and pfd_flow, and the records (lock, drift, crossings, review runs, model records) |
-| scripts/ | the PFD's SPICE from its netlist and SPEF, the layout picture, the datasheet curves, the offset split by block |
-| tests/ | pytest cases of the extractors, the record helpers, the model bench and records, and the PFD benches; tests/cases holds the synthetic raw files and their generator; tests/faults the planted faults |
-| signoff/ | the sign-off configurations (mimic_pump, mp_core), their locked limits and the pending list |
+| scripts/ | the PFD's SPICE from its netlist and SPEF, the layout picture, the datasheet curves, the offset split by block, one nominal spo point, CPU minutes per bench |
+| tests/ | pytest cases of the extractors, the record helpers, the model bench and records, the PFD benches and the layout scripts' matching checks; tests/cases holds the synthetic raw files and their generator; tests/faults the planted faults |
+| signoff/ | the sign-off configurations (mimic_pump and the drawn blocks mp_core, mp_ubuf, mp_bias, mp_lpf), their locked limits and the pending list |
 | doc/ | the one documentation folder: the datasheet and its curves, design failures, the design review table and the layout picture |

@@ -25,7 +25,20 @@ series with 20 pF, and 2 pF in parallel.
  RANGE ------> mp_core (slices 2 to 4)
 ```
 
-The drawn core mp_core measures 436.8 x 118.3 um (51,646 um2).
+Every block is drawn, and you place them yourself until the macro's top cell is drawn. Each
+block's pins are labels on metal in its GDS (build/gds/CELL.gds after `make gds`).
+
+| block | size | area | pins |
+|---|---|---|---|
+| mp_core | 474.3 x 118.3 um | 56,090 um2 | VDD VSS VBN VBNC VBP VBPC VGP on Metal3 at the left edge; REP and OUT on Metal3 at the right edge; UP UPB DN DNB RANGE X on Metal2 in the slice band; RESET_B VGPA on Metal2 at the amplifier |
+| mp_ubuf | 107.4 x 64.4 um | 6,920 um2 | VDD VSS VBP INP INM OUT on Metal2 |
+| mp_bias | 60.4 x 22.2 um | 1,344 um2 | VDD VSS IBIAS VBN VBNC VBP VBPC on Metal2 |
+| mp_lpf | 133.2 x 118.2 um | 15,742 um2 | VCTRL VSS on Metal2 |
+| mp_pfd | 40 x 40 um | 1,600 um2 | REF FB on Metal3 at the left edge; UP UPB DN DNB side by side on Metal3 at the right edge; RESET_B on Metal2 at the bottom; VDD VSS on the TopMetal1 straps |
+
+In mimic_pump, VGPA joins VGP, and INM and OUT of mp_ubuf join X. Run UP, UPB, DN and DNB from
+the PFD to the core as matched pairs of equal length, since the PFD's own routed wiring moved
+the offset by several ps.
 
 ![mp_core layout](mp_core_layout.png)
 
@@ -58,36 +71,37 @@ The drawn core mp_core measures 436.8 x 118.3 um (51,646 um2).
 
 Each row of the specification, with its limit and the worst value over the four corners (tt at
 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ss_hot at 1.14 V and 85 C, ff_hot at 1.26 V and 85 C)
-and both ranges. The transistor rows simulate the drawn core as extracted (capacitance) with the
-other cells as schematic netlists and the PFD with its routed wiring. The figures come from the
-sign-off inside `.ci/run` on a fresh clone of commit f217e1d (`signoff run
-signoff/mimic_pump.toml`), and the curves below from the raw files of that run.
+and both ranges. The transistor rows simulate the drawn core, buffer and bias as extracted
+(capacitance) with the loop filter as its schematic and the PFD with its routed wiring. The
+figures come from the sign-off inside `.ci/run` on a fresh clone of commit 6d1d2d1 (`signoff run
+signoff/mimic_pump.toml`), and the curves below from the raw files of that run. model_spo has no
+value at ss_hot in that run (the model's two-pole fit of the extracted buffer missed by 10.5 %).
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.81 % | tt, 100 uA | extracted | met (3.44 % to 9.81 %) |
-| function: the same at every corner | at most 15 % | 14.35 % | ss_hot, 100 uA | extracted | met (2.79 % to 14.35 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.85 % | tt, 100 uA | extracted | met (3.39 % to 9.85 %) |
+| function: the same at every corner | at most 15 % | 14.57 % | ss_hot, 100 uA | extracted | met (2.74 % to 14.57 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.429 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +8.17 ps | ss_cold, 100 uA | extracted | met (-6.30 ps to +8.17 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.29 mV | ff_hot, 100 uA | extracted | met (3.18 mV to 3.29 mV) |
-| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.7 deg | ff_hot, 25 uA | extracted | met (70.7 deg to 95.0 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 66.5 deg | ff_hot, 25 uA | extracted | met (66.5 deg to 82.2 deg) |
-| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.047 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +2.66 ps | ff_hot, 100 uA | model and extracted | missed (+0.96 ps to +2.66 ps) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.542 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +8.86 ps | ss_cold, 100 uA | extracted | met (-5.25 ps to +8.86 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.21 mV | ss_cold, 100 uA | extracted | met (3.10 mV to 3.21 mV) |
+| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 65.0 deg | ff_hot, 25 uA | extracted | met (65.0 deg to 80.2 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.38 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.38 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.046 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.19 ps | ff_hot, 100 uA | model and extracted | missed (+1.20 ps to +2.19 ps at six points; ss_hot not measured, see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
-| flow_setup_slack: 5 % derate | at least 0 ns | 0.611 ns | tt | routed PFD | met |
-| flow_hold_slack: 5 % derate | at least 0 ns | 0.276 ns | tt | routed PFD | met |
+| flow_setup_slack: 5 % derate | at least 0 ns | 0.624 ns | tt | routed PFD | met |
+| flow_hold_slack: 5 % derate | at least 0 ns | 0.270 ns | tt | routed PFD | met |
 | stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
 | own acquire: from 0 V to 0.30 V | at most 4 us | 1.17 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.17 us) |
-| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.811 mV | ff_hot, 25 uA | extracted | met (0.018 mV to 0.811 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | -0.10 % | ff_hot, 100 uA | extracted | met (-0.10 % to +21.79 %) |
-| own spo_slope: signed slope error | at most +15 % | +21.79 % | ss_hot, 100 uA | extracted | missed (-0.10 % to +21.79 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +15.85 ps | tt, 100 uA sample 4 | extracted | missed (-10.19 ps to +15.85 ps) |
+| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.794 mV | ff_hot, 25 uA | extracted | met (0.017 mV to 0.794 mV) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +7.87 % | ff_hot, 100 uA | extracted | met (+7.87 % to +21.5 %) |
+| own spo_slope: signed slope error | at most +15 % | +21.5 % | ss_hot, 100 uA | extracted | missed (+7.87 % to +21.5 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +25.86 ps | tt, 25 uA sample 4 | extracted | missed (-20.44 ps to +25.86 ps) |
 
 ### Small-skew gain
 
@@ -99,12 +113,12 @@ gain is that of the function row.
 
 | corner | 25 uA: gain | offset | 100 uA: gain | offset |
 |---|---|---|---|---|
-| tt | 1.112 | -4.94 ps | 1.127 | +4.93 ps |
-| ss_cold | 1.128 | -0.14 ps | 1.131 | +8.17 ps |
-| ss_hot | 1.122 | -6.30 ps | 1.218 | +2.77 ps |
-| ff_hot | 1.132 | -5.59 ps | 0.999 | +7.13 ps |
+| tt | 1.121 | -4.03 ps | 1.168 | +5.63 ps |
+| ss_cold | 1.138 | +0.73 ps | 1.164 | +8.86 ps |
+| ss_hot | 1.132 | -5.25 ps | 1.215 | +3.96 ps |
+| ff_hot | 1.137 | -4.82 ps | 1.079 | +7.88 ps |
 
-The gain is 1.00 to 1.22. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
+The gain is 1.08 to 1.22. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
 the width difference of the PFD's UP and DN growing 1.19 to 1.22 times as fast as the skew,
 because UP and DN have not reached VDD when the shortest pulse ends, with the slices adding 0.02
 to 0.03. There is no dead zone (own row spo_gain_low). A gain above 1.15 (ss_hot, 100 uA) is
@@ -133,8 +147,8 @@ Ripple on VCTRL over one cycle at the zero-charge skew, 100 uA range (ripple ben
 ![ripple](datasheet_ripple.png)
 
 The curves are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the raw files
-of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 14.7 to
-76.6 uV, a reference spur of -92.8 to -78.4 dBc (worst ss_hot) for a VCO of 500 MHz/V; use these
+of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 18.3 to
+93.4 uV, a reference spur of -90.9 to -76.7 dBc (worst ss_hot) for a VCO of 500 MHz/V; use these
 figures, not the model's, for the spur.
 
 ## Real-number model

@@ -192,3 +192,24 @@ In the CI run of f217e1d the model fault's build failed: the kit's sg13g2_pycell
 
 ## mp_pfd on a small die: the up and down paths came out unequal
 The PFD's die went from 100 x 100 um to 40 x 40 um with its own supply grid (flow/pdn.tcl), and its switch drives were grouped on the core's side for the top's matched routing. With REF, FB and RESET_B side by side on the left edge and UP, UPB, DN and DNB in one group on the right, REF to UP minus FB to DN was -17.4 ps at slow and -5.4 ps at fast (flow/run.sh), against -2.4 and -0.7 ps on the old die, because the placer put the up and down paths at different lengths. The pins now mirror the two paths about the die's middle (REF and UP above it, FB and DN below, flow/io.tcl), which gave +4.8 ps at slow and +1.1 ps at fast, with 28.9 fF of routed wiring against 42.8 fF. One nominal spo point at tt on the extracted core (scripts/spo_point.py) moved from -4.94 to -4.07 ps at 25 uA and from +4.93 to +5.57 ps at 100 uA, and the slope error from +11.2 to +12.2 % and from +12.7 to +17.0 %.
+
+## Drawn leaves: LVS refused the estimated wire loads
+The first LVS of mp_ubuf, mp_bias and mp_lpf failed with "the schematic holds ideal elements, which can't be drawn" on their cparasitic wire-load estimates. The schematics keep the estimates, which the schematic runs need, and LVS takes a copy without them (build/lvs/CELL.spice, made by grep in the Makefile). The extracted netlists carry the drawn wiring instead.
+
+## mp_ubuf, mp_bias and mp_lpf: drawing slips
+- mp_ubuf: the last source strip of the 34-finger output row was open (`net@(81.88,28)` in LVS), because the shared ntap rail was only as long as the first row. Each rail now runs the length of the longest row that uses it.
+- mp_ubuf: a via stack to C_X's bottom plate put its Metal3 pad too close to a band stub (M3.b). The stacks now sit at least 0.7 um from every Metal3 stub.
+- mp_lpf: the rppd devices at a 1.4 um pitch left pSD.b and EXTB.b notches between their salicide blocks. The pitch is now 1.85 um.
+- mp_bias: a two-finger device 2 um high, drawn by two_rows in layout/mp_core.py, shorted VDD, VBNC and the mirror nodes, because the single-strip strap pad of one group touches the other group's strap at that height, with no error from the script. mp_bias draws those devices as one-finger pieces, which LVS merges. two_rows itself is unchanged (open).
+
+## Macro benches with the drawn filter
+With mp_lpf listed as drawn in the macro's configuration, the spo bench stopped: its charge is the sum of the currents in the filter's elements (`@r.xdut.xlpf.xc1.r1[i]` and the others), and the bench starts the filter's inner node NZ, but the extraction splits C1 into four pieces and renames the elements. The macro's configuration keeps the filter's schematic, and signoff/mp_lpf.toml bounds the drawn filter's impedance against it (open: the benches need a pump current that does not name the filter's elements).
+
+## mp_core layout: unit 1's halves and the 25 uA offset (open)
+To put the one unit that steers at 25 uA on the replicas' centroid, every unit was drawn as two halves in one row with the second half mirrored (branch draw-core, not merged). One nominal spo point at tt on the extracted core moved from -4.94 to -12.11 ps at 25 uA, and from +4.93 to +4.11 ps at 100 uA. With the pair's wells alone it read -4.94 ps, and the old rows with the down sources in 5 um fingers -4.64 ps, so the shift comes from the half rows. Unit 1's drain tracks and the Metal4 link between its halves took about 12 to 24 fF more each. With its halves moved to the middle of the row the offset read -9.98 ps. The other 5 ps are not explained, so the order and the stacked MIM that was drawn on it wait on the branch.
+
+## Real-number model: the extracted buffer's admittance does not fit two poles (open)
+In the CI run of 6d1d2d1, the first with the buffer extracted, the model bench stopped at ss_hot in both ranges with "the buffer's admittances do not fit two poles (worst errors 2.1 % and 10.5 %)", so model_spo has no value there. At the other six points the fit held and model_spo read +1.20 to +2.19 ps. The extracted buffer's wiring adds poles that the model's two-pole output admittance does not carry. The model needs a fit of higher order, or the fit's band must end below those poles where the loop no longer sees them.
+
+## spo_mismatch with the extracted buffer and bias (open)
+In the CI run of 6d1d2d1 the six fixed-seed samples a range spread from -20.44 to +25.86 ps at 25 uA and from -8.44 to +21.16 ps at 100 uA, with five of twelve outside +-12 ps, against -10.19 to +15.85 ps in the CI run of f217e1d. The X offsets stayed within 1 mV (sample 4 at 25 uA read +25.86 ps with X only 0.08 mV above VCTRL), so the buffer's offset is not the cause. Between the two runs the buffer and the bias became extracted, with a mismatch draw for every finger, the PFD moved to its 40 um die, and mp_ramp's pair got its wells, so each sample's draws differ as well. The mismatch sigma row moved from 0.429 to 0.542 % in the same runs.
