@@ -112,13 +112,14 @@ def main():
     parser.add_argument("--seeds", type=int, default=6)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--out", default="build/records/spo_split")
+    parser.add_argument("--ranges", default="0,1", help="range_100u values, 0 for 25 uA and 1 for 100 uA")
     extracted = bool(os.environ.get("CORE_NETLIST"))
     parser.add_argument("--blocks", default=",".join(BLOCKS_EXTRACTED if extracted else BLOCKS))
     options = parser.parse_args()
 
     out = ROOT / options.out
     jobs = [(block, range_100u, seed, out / f"{block}_r{range_100u}_s{seed}")
-            for block in options.blocks.split(",") for range_100u in (0, 1)
+            for block in options.blocks.split(",") for range_100u in map(int, options.ranges.split(","))
             for seed in range(1, options.seeds + 1)]
     print(f"spo_split: tt, seeds 1 to {options.seeds}, {record.netlists()}", flush=True)
     print(f"spo_split: {len(jobs)} runs on {options.jobs} cores in {out}", flush=True)
