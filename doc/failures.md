@@ -213,3 +213,5 @@ In the CI run of 6d1d2d1, the first with the buffer extracted, the model bench s
 
 ## spo_mismatch with the extracted buffer and bias (open)
 In the CI run of 6d1d2d1 the six fixed-seed samples a range spread from -20.44 to +25.86 ps at 25 uA and from -8.44 to +21.16 ps at 100 uA, with five of twelve outside +-12 ps, against -10.19 to +15.85 ps in the CI run of f217e1d. The X offsets stayed within 1 mV (sample 4 at 25 uA read +25.86 ps with X only 0.08 mV above VCTRL), so the buffer's offset is not the cause. Between the two runs the buffer and the bias became extracted, with a mismatch draw for every finger, the PFD moved to its 40 um die, and mp_ramp's pair got its wells, so each sample's draws differ as well. The mismatch sigma row moved from 0.429 to 0.542 % in the same runs.
+
+A split at 25 uA on the extracted core, buffer and bias of 6d1d2d1 (`python3 scripts/spo_split.py --blocks mp_bias,pfd,mp_core --ranges 0`, CORE_NETLIST set, six seeds, tt; mp_bias also at 100 uA) gave an offset sigma of 0.1 ps with mismatch in mp_bias alone, 6.1 ps in the PFD alone and 11.0 ps in mp_core alone (-19.3 to +12.1 ps), against 6.4 and 7.5 ps for the PFD and the core in the split of f217e1d. In mp_core alone the offset did not follow the static mismatch (seed 5: -0.46 % and -19.3 ps, seed 4: -1.12 % and +12.1 ps), so the spread is switching charge, not current. Six samples cannot tell 11.0 from 7.5 ps apart (a variance ratio of 2.2 at five and five degrees of freedom), so whether the layout made it worse is not known.
