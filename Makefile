@@ -42,17 +42,10 @@ PYTHON_EXE ?= python3
 DRAWN := mp_core mp_ubuf mp_bias mp_lpf
 gds: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice) build/xschem/mp_lpf_schematic.spice
 
-build/gds/mp_core.gds: layout/mp_core.py
+# every block's script imports the core script's helpers
+build/gds/%.gds: layout/%.py layout/mp_core.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/mp_core.py
-
-build/gds/mp_lpf.gds: layout/mp_lpf.py layout/mp_core.py
-	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/mp_lpf.py
-
-build/gds/mp_bias.gds: layout/mp_bias.py layout/mp_core.py
-	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/mp_bias.py
+	$(PYTHON_EXE) layout/$*.py
 
 # the filter's schematic under its own name, the lpf bench's reference
 build/xschem/mp_lpf_schematic.spice: build/xschem/mp_lpf.spice
@@ -61,10 +54,6 @@ build/xschem/mp_lpf_schematic.spice: build/xschem/mp_lpf.spice
 build/lvs/mp_core.spice: build/xschem/mp_isrc.spice build/xschem/mp_slice.spice build/xschem/mp_sw.spice build/xschem/mp_ramp.spice spice/mp_core.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
-
-build/gds/mp_ubuf.gds: layout/mp_ubuf.py layout/mp_core.py
-	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/mp_ubuf.py
 
 # A drawn leaf's LVS schematic leaves out the estimated wire loads, which extraction replaces.
 build/lvs/%.spice: build/xschem/%.spice

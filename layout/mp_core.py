@@ -398,18 +398,6 @@ def trunks():
 
 # ---------------------------------------------------------------- matching checks
 
-def check_centroid(title, placed, groups="MR"):
-    """Print the order of a row and stop unless both groups share one centroid (unit rows: dummies at both ends)."""
-    order = [name for _, name in sorted(placed)]
-    first = [x for x, name in placed if name.startswith(groups[0])]
-    second = [x for x, name in placed if name.startswith(groups[1])]
-    middle = (sum(first) / len(first), sum(second) / len(second))
-    print(f"{title}: {' '.join(order)}; centroids {middle[0]:.3f} and {middle[1]:.3f} um")
-    ends = groups != "MR" or order[0] == order[-1] == "D"
-    if not ends or abs(middle[0] - middle[1]) > 0.001:
-        sys.exit(f"{title}: not common-centroid")
-
-
 def check_mirror(title, left, right, *pairs):
     """Stop unless a pair and the pairs after it are mirror images about one axis, and return the axis."""
     axis = (left.x + right.right) / 2

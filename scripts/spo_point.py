@@ -2,8 +2,8 @@
 """One nominal spo point at tt
 
 A record outside the sign-off (make spo-point): the spo bench once in each range at tt without
-mismatch, on the netlists of make netlist, or with CORE_NETLIST set on the drawn core's extracted
-netlist. It prints the offset and the slope error of each range.
+mismatch, on the netlists of make netlist, or with CORE_NETLIST set on the drawn cells' extracted
+netlists. It prints the offset and the slope error of each range.
 """
 
 import argparse
@@ -20,24 +20,13 @@ sys.path.insert(0, str(ROOT))
 import spo_split  # noqa: E402
 from mimic import record  # noqa: E402
 
-LIBS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-        ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def header(range_100u):
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-    lines = [f"* tt range_100u={range_100u}, no mismatch"]
-    lines += [f".lib {models}/{name} {section}" for name, section in LIBS]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option reltol=1e-4 method=gear",
-              ".temp 27", ".param vdd=1.2", f".param range_100u={range_100u}"]
-    return "\n".join(lines) + "\n"
 
 
 def run(range_100u, out):
     folder = out / f"range_100u_{range_100u}"
     spo_split.prepare(folder, "all", 1, range_100u)
-    (folder / "header.spice").write_text(header(range_100u))
+    (folder / "header.spice").write_text(record.header(record.corner("tt"), range_100u))
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_RANGE_100U=str(range_100u),
                        SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"))
     environment.pop("SIGNOFF_SEED", None)
