@@ -6,7 +6,7 @@ S {}
 E {}
 T {Unity-gain buffer for the idle switch node, with its hold capacitor} 40 -900 0 0 0.4 0.4 {}
 T {Class-A output: 200 uA source, the NMOS driver sinks well past 100 uA} 40 -860 0 0 0.25 0.25 {}
-T {3.7 k with 2.2 pF puts the Miller zero on the output pole of the 6 pF load} 40 -830 0 0 0.25 0.25 {}
+T {4.7 k with 2.2 pF puts the Miller zero on the output pole of the 8.2 pF load} 40 -830 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -760 2 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -730 2 0 {name=p2 lab=VSS}
 C {ipin.sym} 40 -700 0 0 {name=p3 lab=VBP}
@@ -101,10 +101,10 @@ C {lab_pin.sym} 620 -250 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 580 -220 0 0 {name=l26 lab=D1}
 C {lab_pin.sym} 620 -190 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 -220 0 1 {name=l28 lab=VSS}
-T {Miller, 2.2 pF over 3.7 k} 760 -440 0 0 0.2 0.2 {}
+T {Miller, 2.2 pF over 4.7 k} 760 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -380 0 0 {name=RC
 w=1e-6
-l=14e-6
+l=18e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -121,11 +121,11 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -270 0 0 {name=l31 lab=NC}
 C {lab_pin.sym} 800 -210 0 0 {name=l32 lab=OUT}
-T {C_X, 6 pF hold against charge sharing} 960 -440 0 0 0.2 0.2 {}
+T {C_X, 8.2 pF: holds X against charge sharing and the pulse-end kick through C12} 960 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -380 0 0 {name=CX
 model=cap_cmim
-w=63e-6
-l=63e-6
+w=74e-6
+l=74e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1000 -410 0 0 {name=l33 lab=OUT}

@@ -28,7 +28,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # slice devices, widths in um at the short length
 SHORT = 0.13
 SWITCH_W, SWITCH_FINGERS = 6, 1
-DUMMY_W = 4
+SN_DUMMY_W, X_DUMMY_W = 2, 4
 INPUT_N, INPUT_P = 3, 1
 INVERTER_N, INVERTER_P = 2, 6
 # latch: wide where a pulse starts, narrow where it ends
@@ -677,13 +677,13 @@ def half_slice():
     cell = layout.create_cell("mp_slice_half")
     side = {"mirror": True}
     # leave the p row open over each switch and its dummy
-    steering = mos_span("nmos", SWITCH_W, SHORT, SWITCH_FINGERS) + mos_span("nmos", DUMMY_W, SHORT, 1)
+    steering = mos_span("nmos", SWITCH_W, SHORT, SWITCH_FINGERS) + mos_span("nmos", X_DUMMY_W, SHORT, 1)
     opening = ("gap", steering + 2 * (0.5 + SLICE_SPACING))
     # Leave room on the axis for the IUP feed between the two middle gate stubs.
     middle = ("gap", 0.4)
     lower = [("nmos", INPUT_N, SHORT, 1, "EN", "VSS", "SU1"),
              ("nmos", INPUT_N, SHORT, 1, "UP", "SU1", "NU"),
-             ("nmos", DUMMY_W, SHORT, 1, "NU", "SN", "SN"),
+             ("nmos", SN_DUMMY_W, SHORT, 1, "NU", "SN", "SN"),
              ("nmos", SWITCH_W, SHORT, SWITCH_FINGERS, "GUP", "SN", "IUP"),
              ("nmos", TRAILING_N, SHORT, 1, "NU", "GUP", "SU2"),
              ("nmos", TRAILING_N, SHORT, 1, "GUB", "SU2", "VSS"),
@@ -691,7 +691,7 @@ def half_slice():
              ("nmos", LEADING_N, SHORT, 1, "GUP", "VSS", "SU3", side),
              ("nmos", LEADING_N, SHORT, 1, "AU", "SU3", "GUB", side),
              ("nmos", SWITCH_W, SHORT, SWITCH_FINGERS, "GUB", "X", "IUP", side),
-             ("nmos", DUMMY_W, SHORT, 1, "AU", "X", "X", side),
+             ("nmos", X_DUMMY_W, SHORT, 1, "AU", "X", "X", side),
              ("nmos", INVERTER_N, SHORT, 1, "NU", "AU", "VSS", side),
              ("nmos", LOAD_N, SHORT, 1, "UPB", "VSS", "VSS", side)]
     upper = [("pmos", INPUT_P, SHORT, 1, "EN", "NU", "VDD"),

@@ -34,8 +34,8 @@ VBP_TRUNK, VDD_TRUNK, OUT_TRUNK = -1.0, -2.0, 84.0
 RC_X = 88.0
 OUT_VIA = (102.5, 17.0)
 CX_ORIGIN = (0.6, 0.8)
-CC_ORIGIN = (66.6, 25.6)
-CX_SIDE, CC_SIDE = 63, 38
+CC_ORIGIN = (77.6, 25.6)
+CX_SIDE, CC_SIDE = 74, 38
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -216,7 +216,7 @@ def capacitors():
 
 
 def miller_resistor(band, cc):
-    resistor = core.Resistor(1, 14, RC_X, 9.7)
+    resistor = core.Resistor(1, 18, RC_X, 5.7)
     (xd, yd), (xn, yn) = resistor.heads
     core.via(xd, yd, "Metal1", "Metal2")
     core.vwire("Metal2", xd, yd, band.track["D1"])

@@ -13,7 +13,7 @@ from .bench import FIRST_EDGE, BenchError
 from .measure import first_crossing
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-HOLD_SIDE = 63e-6
+HOLD_SIDE = 74e-6
 
 
 def hold_capacitor(scale):

@@ -27,10 +27,10 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
 |---|---|---|
 | mp_bias | xschem, drawn by layout/mp_bias.py | cascoded NMOS and PMOS mirror bias from the 10 uA reference |
 | mp_isrc | xschem | four main 25 uA unit pairs (one to each slice) and four replica units; each up unit a fixed share on VBP and a servoed trim share on VGP |
-| mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges, with wide devices where a pulse starts and narrow ones where it ends; EN low parks the slice on X |
+| mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, with dummies gated one stage ahead (2 um on SN, 4 um on X), each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges, with wide devices where a pulse starts and narrow ones where it ends; EN low parks the slice on X |
 | mp_sw | xschem | replica switches (copies of the slice device, always on) into REP; the spike filter from SN to OUT (R1, 222 ohm rppd) with 4 pF from SN to X |
 | mp_ramp | xschem | replica amplifier with the REP compensation network; while RESET_B is low it parks at its balance point and holds REP at X through a transmission gate (port PARK) |
-| mp_ubuf | xschem, drawn by layout/mp_ubuf.py | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X (6 pF) |
+| mp_ubuf | xschem, drawn by layout/mp_ubuf.py | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X (8.2 pF) |
 | mp_lpf | xschem, drawn by layout/mp_lpf.py | 2 kohm rppd and 20 pF cap_cmim, 2 pF cap_cmim in parallel |
 | mp_core | SPICE (spice/mp_core.spice), drawn by layout/mp_core.py | mp_isrc, four mp_slice (slice 1 always on, slices 2 to 4 on RANGE), mp_sw and mp_ramp; VGPA, VGP and REP are ports |
 | mp_pfd | SystemVerilog (rtl/mp_pfd.sv), placed and routed by the stock flow | tri-state PFD of sg13g2 cells with RESET_B; SPICE built by scripts/pfd_spice.py |
@@ -51,7 +51,7 @@ core's GDS.
 | block | size | area | matching | configuration, row |
 |---|---|---|---|---|
 | mp_core | 474.3 x 118.3 um | 56,090 um2 | main and replica units common-centroid with dummies, slices mirrored, mp_ramp's pair D A B B A D with a well of its own for every device | signoff/mp_core.toml, mismatch |
-| mp_ubuf | 107.4 x 64.4 um | 6,920 um2 | input pair D A B B A A B B A D in one well, mirror D A B A D, C_X and CC stacked over the devices | signoff/mp_ubuf.toml, pm_buffer |
+| mp_ubuf | 118.4 x 75.4 um | 8,931 um2 | input pair D A B B A A B B A D in one well, mirror D A B A D, C_X and CC stacked over the devices | signoff/mp_ubuf.toml, pm_buffer |
 | mp_bias | 60.4 x 22.2 um | 1,344 um2 | split mirror devices common-centroid in an NMOS and a PMOS row with dummies | signoff/mp_bias.toml, startup |
 | mp_lpf | 133.2 x 118.2 um | 15,742 um2 | R1 between two dummies under C1 | signoff/mp_lpf.toml, own rows lpf_named and lpf_layout |
 | mp_pfd | 40 x 40 um | 1,600 um2 | stock flow; up and down paths mirrored about the die's middle | signoff/mimic_pump.toml, pfd_flow |
@@ -182,8 +182,9 @@ because two of its runs stopped early (see Results).
   the amplifier's inputs, REP and VCTRL, and the replica's imbalance ran VCTRL from 0.40 V to
   0.66 V in 10 us (tt, schematic netlists). A plain switch from VGP to VBP loaded VBP with the 20 pF Miller capacitor and slowed the
   bias after the supply ramp (doc/failures.md).
-- C_X is 6 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
-  charge slope near zero skew was 17 to 25 % low (doc/failures.md).
+- C_X is 8.2 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
+  charge slope near zero skew was 17 to 25 % low; 6 pF with 4 um SN dummies let the ripple reach
+  4.9 mV with slow transistors and bcs passives (doc/failures.md).
 - mp_ubuf's input pair is 160 um / 0.5 um in 32 fingers, its mirror 24 um / 3 um and its output
   device 80 um. The X offset sigma is 0.43 mV with mismatch in mp_ubuf alone and 0.70 mV with
   mismatch in every block, and each mV of X above VCTRL moves the offset by about -3.8 ps
@@ -235,7 +236,9 @@ fails CI), builds everything from source (netlists, the PFD's flow and SPICE wit
 wiring, the drawn blocks' GDS), runs the tests and then `signoff run` on every configuration in
 signoff/: `signoff/mimic_pump.toml` (the macro, on the extracted core, buffer and bias) and,
 beside it on one core each, the drawn blocks alone (`signoff/mp_core.toml`,
-`signoff/mp_ubuf.toml`, `signoff/mp_bias.toml` and `signoff/mp_lpf.toml`).
+`signoff/mp_ubuf.toml`, `signoff/mp_bias.toml` and `signoff/mp_lpf.toml`) and the macro at the
+crossings that the locked corners leave out (`signoff/mimic_pump_crossings.toml`: the ripple row
+with slow transistors and bcs passives at 1.14 V, 0 and 85 C).
 
 `make spo-point CORE=extracted` runs the spo bench once in each range at tt without mismatch on
 the drawn blocks' extracted netlists (scripts/spo_point.py), about 8 min on two cores, which
@@ -344,5 +347,5 @@ Verilog 13, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout's P
 | mimic/ | measurement code (raw files, extractors), the command benches spo, ripple, model, pfd_tb and pfd_flow, and the records (lock, drift, crossings, review runs, model records) |
 | scripts/ | the PFD's SPICE from its netlist and SPEF, the layout picture, the datasheet curves, the offset split by block, one nominal spo point, CPU minutes per bench |
 | tests/ | pytest cases of the extractors, the record helpers, the model bench and records, the PFD benches and the layout scripts' matching checks; tests/cases holds the synthetic raw files and their generator; tests/faults the planted faults |
-| signoff/ | the sign-off configurations (mimic_pump and the drawn blocks mp_core, mp_ubuf, mp_bias, mp_lpf), their locked limits and the pending list |
+| signoff/ | the sign-off configurations (mimic_pump, mimic_pump_crossings and the drawn blocks mp_core, mp_ubuf, mp_bias, mp_lpf), their locked limits and the pending list |
 | doc/ | the one documentation folder: the datasheet and its curves, design failures, the design review table and the layout picture |

@@ -31,7 +31,7 @@ block's pins are labels on metal in its GDS (build/gds/CELL.gds after `make gds`
 | block | size | area | pins |
 |---|---|---|---|
 | mp_core | 474.3 x 118.3 um | 56,090 um2 | VDD VSS VBN VBNC VBP VBPC VGP on Metal3 at the left edge; REP and OUT on Metal3 at the right edge; UP UPB DN DNB RANGE X on Metal2 in the slice band; RESET_B VGPA on Metal2 at the amplifier |
-| mp_ubuf | 107.4 x 64.4 um | 6,920 um2 | VDD VSS VBP INP INM OUT on Metal2 |
+| mp_ubuf | 118.4 x 75.4 um | 8,931 um2 | VDD VSS VBP INP INM OUT on Metal2 |
 | mp_bias | 60.4 x 22.2 um | 1,344 um2 | VDD VSS IBIAS VBN VBNC VBP VBPC on Metal2 |
 | mp_lpf | 133.2 x 118.2 um | 15,742 um2 | VCTRL VSS on Metal2 |
 | mp_pfd | 40 x 40 um | 1,600 um2 | REF FB on Metal3 at the left edge; UP UPB DN DNB side by side on Metal3 at the right edge; RESET_B on Metal2 at the bottom; VDD VSS on the TopMetal1 straps |

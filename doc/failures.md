@@ -215,3 +215,16 @@ In the CI run of 6d1d2d1, the first with the buffer extracted, the model bench s
 In the CI run of 6d1d2d1 the six fixed-seed samples a range spread from -20.44 to +25.86 ps at 25 uA and from -8.44 to +21.16 ps at 100 uA, with five of twelve outside +-12 ps, against -10.19 to +15.85 ps in the CI run of f217e1d. The X offsets stayed within 1 mV (sample 4 at 25 uA read +25.86 ps with X only 0.08 mV above VCTRL), so the buffer's offset is not the cause. Between the two runs the buffer and the bias became extracted, with a mismatch draw for every finger, the PFD moved to its 40 um die, and mp_ramp's pair got its wells, so each sample's draws differ as well. The mismatch sigma row moved from 0.429 to 0.542 % in the same runs.
 
 A split at 25 uA on the extracted core, buffer and bias of 6d1d2d1 (`python3 scripts/spo_split.py --blocks mp_bias,pfd,mp_core --ranges 0`, CORE_NETLIST set, six seeds, tt; mp_bias also at 100 uA) gave an offset sigma of 0.1 ps with mismatch in mp_bias alone, 6.1 ps in the PFD alone and 11.0 ps in mp_core alone (-19.3 to +12.1 ps), against 6.4 and 7.5 ps for the PFD and the core in the split of f217e1d. In mp_core alone the offset did not follow the static mismatch (seed 5: -0.46 % and -19.3 ps, seed 4: -1.12 % and +12.1 ps), so the spread is switching charge, not current. Six samples cannot tell 11.0 from 7.5 ps apart (a variance ratio of 2.2 at five and five degrees of freedom), so whether the layout made it worse is not known.
+
+## Ripple at slow transistors with bcs passives: 4.9 mV against 4 mV
+The locked corners pair slow transistors with wcs passives only. signoff/mimic_pump_crossings.toml runs the ripple bench at ss, 1.14 V, with res, cap and hbt at bcs, 0 and 85 C (row ripple_crossing). On the design as it stood (commit 4e0f015, extracted core, buffer and bias) it read 4.94 mV (0 C) and 4.82 mV (85 C) (`signoff sim signoff/mimic_pump_crossings.toml ripple`), against 3.10 to 3.21 mV at the four sign-off corners.
+
+Cause: at a pulse's end each slice's SN dummy (gated by NU) turns on three gate stages before the switch MSA turns off (NU, AU, GUB, GUP), and GUB's rising edge also reaches SN through MSA while it still conducts. SN stood up to 11 mV above VCTRL for about 100 ps, and R1 passed about 4.6 fC of it to VCTRL, which came back over the next nanosecond. The bcs passives make that path lighter: with ss transistors at 85 C, cap at bcs alone added 1.06 mV and res at bcs alone 0.51 mV; of the capacitors, 10 % less C2 added 0.25 mV, C12 0.17 mV and C_X 0.09 mV.
+
+Attempts (scratch runs of the ripple deck on edited copies of the extracted netlist, ss with bcs passives at 0 C, skew fixed at +8.71 ps, where the design read 4.94 mV):
+- R1 raised to 333 ohm: 3.64 mV, but the function bench at ss_hot, 100 uA, read 17.23 % against 15 % (14.57 % before); R1 and C12 both a third larger: 3.49 mV and 20.13 %. The larger R1 lets SN leave X further during a long pulse, and the pairs lose more charge when they switch.
+- C12 half as large again: 4.07 mV. C_X alone at 8.9 and 10.8 pF: 4.63 and 4.50 mV.
+- The SN dummies gated by GUB (the pair's other gate) in place of NU: 6.51 mV; with the X dummies gated by GUP as well: 5.39 mV. Extra SN dummies gated by AU beside the NU ones: 4.33 to 4.93 mV.
+- SN dummies narrower: 3u 3.97 mV, 2u 3.83 mV, 1u 4.19 mV, none 4.64 mV. 2u alone left too little margin, and raised the spo slope error at tt, 100 uA, from 16.77 to 21.54 % (spo bench, scratch); 2u X dummies took that back to 18.12 % but raised the ripple again once C_X was larger.
+
+Kept: 2u SN dummies with the 4u X dummies, and C_X of 8.2 pF (74 x 74 um, the largest cap_cmim under the kit's 5625 um2 limit on one device) with the Miller zero resistor lengthened from 14 to 18 um (3.7 to 4.7 kohm) to keep the zero on the output pole. `signoff sim` on the rebuilt design: ripple_crossing 3.30 mV at 0 C and 85 C, function at ss_hot 13.20 % (100 uA), pm_buffer at ff_hot 63.9 deg (65.0 before). mp_ubuf grew from 107.4 x 64.4 to 118.4 x 75.4 um.
