@@ -127,7 +127,7 @@ m=1
 }
 C {lab_pin.sym} 1400 -1130 0 0 {name=l_R1_p lab=SN}
 C {lab_pin.sym} 1400 -1070 0 0 {name=l_R1_m lab=OUT}
-T {222 ohm (8u x 6u): holds the switching edges on SN, ripple 3.1 mV at ff_hot} 1430 -1112 0 0 0.20 0.20 {}
+T {222 ohm (8u x 6u): holds the switching edges on SN, ripple 2.8 mV at ff_hot} 1430 -1112 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -940 0 0 {name=C12
 model=cap_cmim
 w=52e-6

@@ -365,7 +365,7 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - Ripple 4.82 to 4.94 mV with slow transistors and bcs passives.
      - high
      - SN dummies 2 um, C_X 8.2 pF, Miller zero 4.7 kohm.
-     - Row ripple_crossing, signoff/mimic_pump_crossings.toml: 3.30 mV (``signoff sim``, extracted).
+     - Row ripple_crossing, signoff/mimic_pump_crossings.toml: 3.30 mV (CI run of 54139b3, extracted).
 
 Records outside CI
 ------------------
@@ -388,9 +388,10 @@ before that wiring was added and were not run again.
   pm_buffer, function, spo) at the crossings that the specification's ranges allow: ss at 1.26 V
   and 0 C, ff at 1.14 V and 85 C, ff at 1.26 V and 0 C (passives at the transistors' end), and
   ss_cold with res and cap at bcs, ff_hot with res and cap at wcs, both ranges, 50 runs. Every
-  run meets its row's limit. The ripple bench was not in this record; at ss with bcs passives it
-  missed (4.94 mV), and signoff/mimic_pump_crossings.toml now runs it there in CI (row I19). Worst: mismatch 0.45 % and function 12.9 % (ff_hot, passives wcs,
-  100 uA), pm_replica 70.9 deg and pm_buffer 63.6 deg, spo -1.85 to +5.28 ps.
+  run meets its row's limit. Worst: mismatch 0.45 % and function 12.9 % (ff_hot, passives wcs,
+  100 uA), pm_replica 70.9 deg and pm_buffer 63.6 deg, spo -1.85 to +5.28 ps. The ripple bench
+  was not in this record; at ss with bcs passives it missed (4.94 mV), and
+  signoff/mimic_pump_crossings.toml now runs it there in CI (row I19).
 - ``make drift-record CORE=extracted`` and ``make lock-record CORE=extracted``: under R2 and
   R10. With REF and FB at zero skew VCTRL drifts -0.75 mV/us (25 uA) and -5.8 mV/us (100 uA)
   at ss_cold, because zero skew is not the zero-charge skew (spo +2.31 and +4.90 ps there).

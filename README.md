@@ -57,18 +57,18 @@ core's GDS.
 | mp_pfd | 40 x 40 um | 1,600 um2 | stock flow; up and down paths mirrored about the die's middle | signoff/mimic_pump.toml, pfd_flow |
 
 The areas are those that `signoff run` prints for each configuration in the CI run of
-6d1d2d1. Each configuration judges its block alone: DRC, LVS against build/lvs/CELL.spice
+54139b3. Each configuration judges its block alone: DRC, LVS against build/lvs/CELL.spice
 (the leaf netlists without their estimated wire loads, and for the core spice/mp_core.spice),
 capacitance extraction, and its row, with the block's neighbours in the macro as schematics.
 The core's planted layout fault (tests/faults/fault_layout.patch, slice 1's enable track bridged
 to RANGE like the other buses) fails its LVS. The top cell that places the blocks and routes
-them is not drawn yet (signoff/pending), so the blocks add up to 81,696 um2 before the top, and
+them is not drawn yet (signoff/pending), so the blocks add up to 83,707 um2 before the top, and
 the core is over its 30,000 um2 target until its stacked MIM lands (doc/design_review.rst, R21
 and R23).
 
 ## Results
 
-The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit 6d1d2d1
+The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit 54139b3
 with an empty HOME (`signoff run signoff/mimic_pump.toml`), with the drawn core, buffer and
 bias as extracted (capacitance only), the PFD with its routed wiring from the stock flow's SPEF,
 and the loop filter as its schematic (leaf cells from xschem, PFD from Yosys). "Extracted" below
@@ -79,17 +79,18 @@ it occurred, and the range of all values after the status.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.85 % | tt, 100 uA | extracted | met (3.39 % to 9.85 %) |
-| function: the same at every corner | at most 15 % | 14.57 % | ss_hot, 100 uA | extracted | met (2.74 % to 14.57 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.78 % | tt, 100 uA | extracted | met (2.43 % to 8.78 %) |
+| function: the same at every corner | at most 15 % | 13.20 % | ss_hot, 100 uA | extracted | met (1.97 % to 13.20 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.542 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +8.86 ps | ss_cold, 100 uA | extracted | met (-5.25 ps to +8.86 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.21 mV | ss_cold, 100 uA | extracted | met (3.10 mV to 3.21 mV) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.602 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +7.97 ps | ff_hot, 100 uA | extracted | met (-5.10 ps to +7.97 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.83 mV | ff_hot, 100 uA | extracted | met (2.21 mV to 2.83 mV) |
+| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.30 mV | ss_bcs_cold, 100 uA | extracted | met (3.30 mV to 3.30 mV) |
 | pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 65.0 deg | ff_hot, 25 uA | extracted | met (65.0 deg to 80.2 deg) |
-| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.38 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.38 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.046 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +2.19 ps | ff_hot, 100 uA | model and extracted | missed (+1.20 ps to +2.19 ps at six points; ss_hot not measured, see below) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 63.9 deg | ff_hot, 25 uA | extracted | met (63.9 deg to 73.0 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.041 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +7.18 ps | ff_hot, 100 uA | model and extracted | missed (+1.50 ps to +7.18 ps; every 100 uA point outside, see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
@@ -97,30 +98,33 @@ it occurred, and the range of all values after the status.
 | flow_hold_slack: 5 % derate | at least 0 ns | 0.270 ns | tt | routed PFD | met |
 | stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
-| own acquire: from 0 V to 0.30 V | at most 4 us | 1.17 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.17 us) |
-| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.794 mV | ff_hot, 25 uA | extracted | met (0.017 mV to 0.794 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +7.87 % | ff_hot, 100 uA | extracted | met (+7.87 % to +21.5 %) |
-| own spo_slope: signed slope error | at most +15 % | +21.5 % | ss_hot, 100 uA | extracted | missed (+7.87 % to +21.5 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +25.86 ps | tt, 25 uA sample 4 | extracted | missed (-20.44 ps to +25.86 ps) |
+| own acquire: from 0 V to 0.30 V | at most 4 us | 1.16 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.16 us) |
+| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.398 mV | ff_hot, 25 uA | extracted | met (0.012 mV to 0.398 mV) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +9.12 % | ff_hot, 100 uA | extracted | met (+9.12 % to +24.3 %) |
+| own spo_slope: signed slope error | at most +15 % | +24.3 % | ss_hot, 100 uA | extracted | missed (+9.12 % to +24.3 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +17.6 ps | tt, 100 uA sample 5 | extracted | missed (-12.66 ps to +17.6 ps) |
 
 signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
 rows, because the filter and the PFD have no layout in that configuration; the runs' cells.spice
 holds the extracted core, buffer and bias. The three missed rows stand in `signoff/pending`:
 spo_mismatch and model_spo after three recorded attempts each, spo_slope after one attempt on
-the extracted core (three on the schematic) (`doc/failures.md`). In this run model_spo gave no
-value at ss_hot in either range, because the model's fit of the extracted buffer's admittance
-by two poles missed by 10.5 %, and spo_mismatch spread far wider than in the CI run of f217e1d
-(-10.19 to +15.85 ps); both are open in `doc/failures.md`. The run ends SIGNOFF OPEN, and
+the extracted core (three on the schematic) (`doc/failures.md`). The ripple repair of this commit
+(2 um SN dummies, C_X 8.2 pF) moved model_spo at 100 uA outside its limit at every corner
+(+2.82 to +7.18 ps, against +1.20 to +2.19 ps in the CI run of 6d1d2d1 with ff_hot alone
+outside) and spo_slope's worst from +21.5 to +24.3 %; the model's fit of the buffer now holds at
+ss_hot, and spo_mismatch narrowed to -12.66 to +17.6 ps (2 of 12 outside). These are open in
+`doc/failures.md`. The run ends SIGNOFF OPEN, `signoff run signoff/mimic_pump_crossings.toml`
+ends SIGNOFF PASS, and
 `signoff run` ends SIGNOFF PASS for each drawn block (signoff/mp_core.toml, mp_ubuf, mp_bias,
 mp_lpf):
 
 | block, row | limit | worst | where | status |
 |---|---|---|---|---|
 | mp_core, mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | met |
-| mp_ubuf, pm_buffer with its load in the macro | at least 55 deg | 65.1 deg | ff_hot, 25 uA | met (65.1 to 80.3 deg) |
+| mp_ubuf, pm_buffer with its load in the macro | at least 55 deg | 63.9 deg | ff_hot, 25 uA | met (63.9 to 72.7 deg) |
 | mp_bias, startup of the bias alone | at most 5 us | 3.07 us | ff_hot | met (2.43 to 3.07 us) |
 | mp_lpf, own lpf_named: against 2 kohm, 20 pF and 2 pF | at most 10 % | 1.42 % | tt | met |
-| mp_lpf, own lpf_layout: drawn against its schematic | at most 3 % | 0.33 % | ff_hot | met |
+| mp_lpf, own lpf_layout: drawn against its schematic | at most 3 % | 0.33 % | ff_hot | met (0.24 to 0.33 %) |
 
 The design failures met so far, with cause and fix, and the records of each attempt are in
 `doc/failures.md`, and every review finding is listed with the run that covers it in
@@ -128,40 +132,41 @@ The design failures met so far, with cause and fix, and the records of each atte
 
 ### CI time
 
-`.ci/run` on a fresh clone of commit 6d1d2d1 with an empty HOME, alone on 8 cores, took 4461 s
-(74.4 min) and exited 0: the main job on the power bench, the flow, the build and the tests about
-4 min, the macro's spec stage 3929 s and its faults 331 s, with the four block configurations
-beside them. The 30 min aim (R25) is not met. The table below, from that run's folders
-(`python3 scripts/bench_minutes.py build/signoff/NAME`), adds up to 504 CPU minutes for the
-macro's spec stage, 63 min on 8 cores even if packed without a gap. The acquire bench, listed
-first in the configuration, still started about 40 min into the stage, so the order of the list
-does not set the order of the runs.
+`.ci/run` on a fresh clone of commit 54139b3 with an empty HOME, alone on 8 cores, took 4303 s
+(71.7 min) and exited 0: the main job on the power bench, the flow, the build and the tests about
+2.5 min, the macro's spec stage 3784 s and its faults 371 s, with the four block configurations
+and the crossings configuration beside them. The 30 min aim (R25) is not met. The table below,
+from that run's folders (`python3 scripts/bench_minutes.py build/signoff/NAME`), adds up to 475
+CPU minutes for the macro's spec stage, 59 min on 8 cores even if packed without a gap. In the
+CI run of 6d1d2d1 the acquire bench, listed first in the configuration, started about 40 min
+into the stage, so the order of the list does not set the order of the runs.
 
 | configuration | stage | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|---|---|
-| mimic_pump | spec | spo | 20 | 173.3 | 13.6 |
-| mimic_pump | spec | acquire | 8 | 126.1 | 28.7 |
-| mimic_pump | spec | model | 8 | 67.3 | 10.5 |
-| mimic_pump | spec | function | 8 | 62.1 | 8.8 |
-| mimic_pump | spec | ripple | 4 | 36.8 | 10.6 |
-| mimic_pump | spec | startup | 8 | 11.4 | 1.5 |
-| mimic_pump | faults | startup | 8 | 10.4 | 1.4 |
-| mimic_pump | spec | pm_replica | 8 | 8.2 | 1.4 |
-| mimic_pump | spec | mismatch | 38 | 7.7 | 0.3 |
-| mimic_pump | spec | pm_buffer | 8 | 7.0 | 1.1 |
-| mimic_pump | spec | hold | 8 | 1.8 | 0.3 |
-| mimic_pump | faults | mismatch | 8 | 1.7 | 0.3 |
+| mimic_pump | spec | spo | 20 | 164.0 | 13.3 |
+| mimic_pump | spec | acquire | 8 | 117.0 | 26.9 |
+| mimic_pump | spec | model | 8 | 66.6 | 9.0 |
+| mimic_pump | spec | function | 8 | 57.8 | 8.8 |
+| mimic_pump | spec | ripple | 4 | 28.8 | 8.2 |
+| mimic_pump | spec | startup | 8 | 12.3 | 1.7 |
+| mimic_pump | faults | startup | 8 | 12.0 | 1.7 |
+| mimic_pump | spec | mismatch | 38 | 10.2 | 0.8 |
+| mimic_pump | spec | pm_replica | 8 | 8.3 | 1.4 |
+| mimic_pump | spec | pm_buffer | 8 | 6.6 | 1.0 |
+| mimic_pump | spec | hold | 8 | 1.6 | 0.2 |
+| mimic_pump | faults | mismatch | 8 | 1.5 | 0.2 |
 | mimic_pump | spec | power | 1 | 1.2 | 1.2 |
 | mimic_pump | spec | noise | 8 | 0.8 | 0.1 |
 | mimic_pump | spec, faults | pfd_tb, pfd_flow | 3 | 0.0 | 0.0 |
-| mp_ubuf | spec | pm_buffer | 8 | 12.2 | 2.0 |
-| mp_core | spec | mismatch | 8 | 4.0 | 1.3 |
-| mp_bias | spec | startup | 4 | 2.0 | 0.8 |
-| mp_lpf | spec | lpf | 4 | 0.2 | 0.1 |
+| mimic_pump_crossings | spec | ripple | 2 | 32.3 | 21.1 |
+| mp_ubuf | spec | pm_buffer | 8 | 11.1 | 1.7 |
+| mp_core | spec | mismatch | 8 | 3.5 | 1.0 |
+| mp_bias | spec | startup | 4 | 1.1 | 0.4 |
+| mp_lpf | spec | lpf | 4 | 0.7 | 0.3 |
 
-Against the CI run of f217e1d (487 CPU minutes in the spec stage), the extracted buffer and
-bias added about 17 CPU minutes, most of it in spo (+14) and function (+9), with model 10 less
-because two of its runs stopped early (see Results).
+The crossings configuration's two ripple runs (32.3 CPU minutes, one core beside the macro)
+are the new bench of this run; its longest run took 21.1 min, beside the macro's stage. Against the CI run of 6d1d2d1 (504 CPU minutes in the spec stage) the macro's
+spec stage took 29 CPU minutes less, most of it in spo (-9), acquire (-9) and ripple (-8).
 
 ## Departures from the plan
 
@@ -172,8 +177,9 @@ because two of its runs stopped early (see Results).
   local gate and cross-coupled NAND pair from UP (DN) alone; with one shared pair driven from the
   PFD, a few ps of the PFD's pulse-width error became charge, and the offset spread over six
   mismatch samples was 27 ps sigma in the 25 uA range (split table in doc/failures.md).
-- Every steering switch is an NMOS pass device of one 6 um finger, with 4 um dummies. Narrower
-  fingers starve the up source at ss_cold (R12); wider switches raise the ripple above 4 mV.
+- Every steering switch is an NMOS pass device of one 6 um finger, with dummies of 2 um on SN
+  and 4 um on X. Narrower fingers starve the up source at ss_cold (R12); wider switches raise the
+  ripple above 4 mV, and so did 4 um SN dummies with slow transistors and bcs passives.
   The replica's always-on switches are copies of the slice device.
 - mp_ramp and mp_core have a RESET_B port. While RESET_B is low, mp_ramp joins REP to X (its
   port PARK) through a transmission gate of 16 um devices, shorts its first-stage outputs and
@@ -189,8 +195,8 @@ because two of its runs stopped early (see Results).
   device 80 um. The X offset sigma is 0.43 mV with mismatch in mp_ubuf alone and 0.70 mV with
   mismatch in every block, and each mV of X above VCTRL moves the offset by about -3.8 ps
   (25 uA) and -3.2 ps (100 uA) (`make spo-split CORE=extracted`, commit f217e1d, six samples at
-  tt, extracted core). Its loop crosses over at 20.6 to 29.5 MHz (pm_buffer bench,
-  CI run of f217e1d), not 80 MHz: X is held by C_X and
+  tt, extracted core). Its loop crosses over at 23.4 to 34.2 MHz (pm_buffer bench,
+  CI run of 54139b3), not 80 MHz: X is held by C_X and
   by the 4 pF of the spike filter, so the buffer only has to restore X between pulses.
 - The switches steer into an inner node SN with R1 (222 ohm rppd, 8 um x 6 um) to OUT and 4 pF
   from SN to X. SN holds the gate-edge charge of each switching instant and OUT gets its average;
@@ -251,9 +257,9 @@ deliberate test bug, and each must turn a passing row into a failing one.
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of 6d1d2d1) |
+| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of 54139b3) |
 | tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (5.08 to 21.75 % over the corners and ranges, every point outside, CI run of 6d1d2d1) |
-| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs, CI run of 6d1d2d1) |
+| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs, CI run of 54139b3) |
 | tests/faults/fault_layout.patch (signoff/mp_core.toml) | slice 1's enable track bridged to RANGE | LVS of mp_core |
 
 ## PFD and its flow

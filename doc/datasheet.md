@@ -73,23 +73,24 @@ Each row of the specification, with its limit and the worst value over the four 
 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ss_hot at 1.14 V and 85 C, ff_hot at 1.26 V and 85 C)
 and both ranges. The transistor rows simulate the drawn core, buffer and bias as extracted
 (capacitance) with the loop filter as its schematic and the PFD with its routed wiring. The
-figures come from the sign-off inside `.ci/run` on a fresh clone of commit 6d1d2d1 (`signoff run
-signoff/mimic_pump.toml`), and the curves below from the raw files of that run. model_spo has no
-value at ss_hot in that run (the model's two-pole fit of the extracted buffer missed by 10.5 %).
+figures come from the sign-off inside `.ci/run` on a fresh clone of commit 54139b3 (`signoff run
+signoff/mimic_pump.toml`, and `signoff/mimic_pump_crossings.toml` for ripple_crossing), and the
+curves below from the raw files of that run.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 9.85 % | tt, 100 uA | extracted | met (3.39 % to 9.85 %) |
-| function: the same at every corner | at most 15 % | 14.57 % | ss_hot, 100 uA | extracted | met (2.74 % to 14.57 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.78 % | tt, 100 uA | extracted | met (2.43 % to 8.78 %) |
+| function: the same at every corner | at most 15 % | 13.20 % | ss_hot, 100 uA | extracted | met (1.97 % to 13.20 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.542 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +8.86 ps | ss_cold, 100 uA | extracted | met (-5.25 ps to +8.86 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 3.21 mV | ss_cold, 100 uA | extracted | met (3.10 mV to 3.21 mV) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.602 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +7.97 ps | ff_hot, 100 uA | extracted | met (-5.10 ps to +7.97 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.83 mV | ff_hot, 100 uA | extracted | met (2.21 mV to 2.83 mV) |
+| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.30 mV | ss_bcs_cold, 100 uA | extracted | met (3.30 mV to 3.30 mV) |
 | pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V | at least 55 deg | 65.0 deg | ff_hot, 25 uA | extracted | met (65.0 deg to 80.2 deg) |
-| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.38 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.38 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.046 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +2.19 ps | ff_hot, 100 uA | model and extracted | missed (+1.20 ps to +2.19 ps at six points; ss_hot not measured, see below) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 63.9 deg | ff_hot, 25 uA | extracted | met (63.9 deg to 73.0 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.041 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +7.18 ps | ff_hot, 100 uA | model and extracted | missed (+1.50 ps to +7.18 ps; every 100 uA point outside, see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
@@ -97,11 +98,11 @@ value at ss_hot in that run (the model's two-pole fit of the extracted buffer mi
 | flow_hold_slack: 5 % derate | at least 0 ns | 0.270 ns | tt | routed PFD | met |
 | stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
-| own acquire: from 0 V to 0.30 V | at most 4 us | 1.17 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.17 us) |
-| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.794 mV | ff_hot, 25 uA | extracted | met (0.017 mV to 0.794 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +7.87 % | ff_hot, 100 uA | extracted | met (+7.87 % to +21.5 %) |
-| own spo_slope: signed slope error | at most +15 % | +21.5 % | ss_hot, 100 uA | extracted | missed (+7.87 % to +21.5 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +25.86 ps | tt, 25 uA sample 4 | extracted | missed (-20.44 ps to +25.86 ps) |
+| own acquire: from 0 V to 0.30 V | at most 4 us | 1.16 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.16 us) |
+| own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.398 mV | ff_hot, 25 uA | extracted | met (0.012 mV to 0.398 mV) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +9.12 % | ff_hot, 100 uA | extracted | met (+9.12 % to +24.3 %) |
+| own spo_slope: signed slope error | at most +15 % | +24.3 % | ss_hot, 100 uA | extracted | missed (+9.12 % to +24.3 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +17.6 ps | tt, 100 uA sample 5 | extracted | missed (-12.66 ps to +17.6 ps) |
 
 ### Small-skew gain
 
@@ -113,16 +114,17 @@ gain is that of the function row.
 
 | corner | 25 uA: gain | offset | 100 uA: gain | offset |
 |---|---|---|---|---|
-| tt | 1.121 | -4.03 ps | 1.168 | +5.63 ps |
-| ss_cold | 1.138 | +0.73 ps | 1.164 | +8.86 ps |
-| ss_hot | 1.132 | -5.25 ps | 1.215 | +3.96 ps |
-| ff_hot | 1.137 | -4.82 ps | 1.079 | +7.88 ps |
+| tt | 1.111 | -3.68 ps | 1.198 | +4.10 ps |
+| ss_cold | 1.129 | +0.68 ps | 1.185 | +6.78 ps |
+| ss_hot | 1.116 | -5.10 ps | 1.243 | +1.90 ps |
+| ff_hot | 1.118 | -3.79 ps | 1.091 | +7.97 ps |
 
-The gain is 1.08 to 1.22. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
+The gain is 1.09 to 1.24. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
 the width difference of the PFD's UP and DN growing 1.19 to 1.22 times as fast as the skew,
 because UP and DN have not reached VDD when the shortest pulse ends, with the slices adding 0.02
-to 0.03. There is no dead zone (own row spo_gain_low). A gain above 1.15 (ss_hot, 100 uA) is
-open (own row spo_slope).
+to 0.03 (before the SN dummies went from 4 to 2 um, which added about 0.03 at 100 uA). There is
+no dead zone (own row spo_gain_low). A gain above 1.15 (tt, ss_cold and ss_hot at 100 uA) is open
+(own row spo_slope).
 
 ## Curves
 
@@ -147,9 +149,11 @@ Ripple on VCTRL over one cycle at the zero-charge skew, 100 uA range (ripple ben
 ![ripple](datasheet_ripple.png)
 
 The curves are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the raw files
-of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 18.3 to
-93.4 uV, a reference spur of -90.9 to -76.7 dBc (worst ss_hot) for a VCO of 500 MHz/V; use these
-figures, not the model's, for the spur.
+of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 302 to
+335 uV, a reference spur of -66.5 to -65.6 dBc (worst ss_cold) for a VCO of 500 MHz/V; use these
+figures, not the model's, for the spur. Before the SN dummies went from 4 to 2 um (CI run of
+6d1d2d1) it was 18.3 to 93.4 uV, -90.9 to -76.7 dBc: the peak-to-peak ripple fell, but its part at
+160 MHz grew (cause not traced; open in doc/failures.md).
 
 ## Real-number model
 
@@ -194,23 +198,24 @@ The model bench (`model`) builds the parameters, runs the spo bench's search (on
 ps either side of zero skew) on the transistors and the same search on the model, and prints the
 difference; nothing of the model is set from that transistor run. It also prints the worst error of
 the model's charge per cycle with VCTRL and X held against the held transient at its skews, and
-the model's ripple at its zero-charge skew (CI run of f217e1d, every corner, extracted core, routed PFD):
+the model's ripple at its zero-charge skew (CI run of 54139b3, every corner, extracted core, buffer and bias, routed PFD):
 
 | corner | range | transistors (ps) | model (ps) | difference (ps) | held charge error (fC) | model ripple (mV) |
 |---|---|---|---|---|---|---|
-| tt | 25 uA | -4.81 | -3.40 | +1.41 | +0.0011 | 0.68 |
-| tt | 100 uA | +4.73 | +6.15 | +1.42 | +0.0062 | 3.58 |
-| ss_cold | 25 uA | -0.12 | +1.10 | +1.22 | -0.0017 | 0.71 |
-| ss_cold | 100 uA | +7.52 | +8.50 | +0.98 | -0.0128 | 3.65 |
-| ss_hot | 25 uA | -6.05 | -4.78 | +1.27 | -0.0006 | 0.68 |
-| ss_hot | 100 uA | +2.61 | +3.57 | +0.96 | -0.0088 | 3.51 |
-| ff_hot | 25 uA | -5.61 | -4.21 | +1.39 | +0.0033 | 0.70 |
-| ff_hot | 100 uA | +7.32 | +9.98 | +2.66 | -0.0146 | 3.72 |
+| tt | 25 uA | -3.58 | -1.78 | +1.80 | +0.0023 | 0.67 |
+| tt | 100 uA | +3.85 | +8.43 | +4.59 | -0.0120 | 2.51 |
+| ss_cold | 25 uA | +0.64 | +2.15 | +1.51 | +0.0014 | 0.62 |
+| ss_cold | 100 uA | +6.26 | +9.26 | +3.00 | -0.0082 | 2.33 |
+| ss_hot | 25 uA | -4.87 | -3.37 | +1.50 | +0.0008 | 0.61 |
+| ss_hot | 100 uA | +1.80 | +4.62 | +2.82 | +0.0076 | 2.32 |
+| ff_hot | 25 uA | -3.84 | -1.92 | +1.91 | +0.0028 | 0.81 |
+| ff_hot | 100 uA | +7.26 | +14.44 | +7.18 | -0.0185 | 3.00 |
 
-The model reads +0.96 to +2.66 ps later than the transistors; ff_hot at 100 uA is outside the
-+-2 ps of model_spo, which stands open after three recorded attempts at the charge shared with X
-(doc/failures.md). The transistors' ripple bench reads 3.18 to 3.29 mV at 100 uA in the same run,
-against the model's 3.51 to 3.72 mV.
+The model reads +1.50 to +7.18 ps later than the transistors; every 100 uA point is outside the
++-2 ps of model_spo, which stands open (doc/failures.md). With VCTRL and X held, the model's charge
+still matches within 0.019 fC; the difference comes with X free (not traced yet). The transistors'
+ripple bench reads 2.21 to 2.83 mV at 100 uA in the same run, against the model's 2.32 to
+3.00 mV.
 
 `make model-records CORE=extracted` (commit f217e1d, tt, parameters from block simulations on
 the extracted core and the routed PFD) puts the model in a loop with a linear VCO of 500 MHz/V

@@ -216,7 +216,7 @@ In the CI run of 6d1d2d1 the six fixed-seed samples a range spread from -20.44 t
 
 A split at 25 uA on the extracted core, buffer and bias of 6d1d2d1 (`python3 scripts/spo_split.py --blocks mp_bias,pfd,mp_core --ranges 0`, CORE_NETLIST set, six seeds, tt; mp_bias also at 100 uA) gave an offset sigma of 0.1 ps with mismatch in mp_bias alone, 6.1 ps in the PFD alone and 11.0 ps in mp_core alone (-19.3 to +12.1 ps), against 6.4 and 7.5 ps for the PFD and the core in the split of f217e1d. In mp_core alone the offset did not follow the static mismatch (seed 5: -0.46 % and -19.3 ps, seed 4: -1.12 % and +12.1 ps), so the spread is switching charge, not current. Six samples cannot tell 11.0 from 7.5 ps apart (a variance ratio of 2.2 at five and five degrees of freedom), so whether the layout made it worse is not known.
 
-## Ripple at slow transistors with bcs passives: 4.9 mV against 4 mV
+## Ripple at slow transistors with bcs passives: 4.9 mV against 4 mV (met; its costs open)
 The locked corners pair slow transistors with wcs passives only. signoff/mimic_pump_crossings.toml runs the ripple bench at ss, 1.14 V, with res, cap and hbt at bcs, 0 and 85 C (row ripple_crossing). On the design as it stood (commit 4e0f015, extracted core, buffer and bias) it read 4.94 mV (0 C) and 4.82 mV (85 C) (`signoff sim signoff/mimic_pump_crossings.toml ripple`), against 3.10 to 3.21 mV at the four sign-off corners.
 
 Cause: at a pulse's end each slice's SN dummy (gated by NU) turns on three gate stages before the switch MSA turns off (NU, AU, GUB, GUP), and GUB's rising edge also reaches SN through MSA while it still conducts. SN stood up to 11 mV above VCTRL for about 100 ps, and R1 passed about 4.6 fC of it to VCTRL, which came back over the next nanosecond. The bcs passives make that path lighter: with ss transistors at 85 C, cap at bcs alone added 1.06 mV and res at bcs alone 0.51 mV; of the capacitors, 10 % less C2 added 0.25 mV, C12 0.17 mV and C_X 0.09 mV.
@@ -228,3 +228,9 @@ Attempts (scratch runs of the ripple deck on edited copies of the extracted netl
 - SN dummies narrower: 3u 3.97 mV, 2u 3.83 mV, 1u 4.19 mV, none 4.64 mV. 2u alone left too little margin, and raised the spo slope error at tt, 100 uA, from 16.77 to 21.54 % (spo bench, scratch); 2u X dummies took that back to 18.12 % but raised the ripple again once C_X was larger.
 
 Kept: 2u SN dummies with the 4u X dummies, and C_X of 8.2 pF (74 x 74 um, the largest cap_cmim under the kit's 5625 um2 limit on one device) with the Miller zero resistor lengthened from 14 to 18 um (3.7 to 4.7 kohm) to keep the zero on the output pole. `signoff sim` on the rebuilt design: ripple_crossing 3.30 mV at 0 C and 85 C, function at ss_hot 13.20 % (100 uA), pm_buffer at ff_hot 63.9 deg (65.0 before). mp_ubuf grew from 107.4 x 64.4 to 118.4 x 75.4 um.
+
+The CI run of 54139b3 (fresh clone, empty HOME) confirmed it: ripple_crossing 3.30 mV (SIGNOFF PASS of the crossings configuration), ripple 2.21 to 2.83 mV at the four corners (3.10 to 3.21 mV before), function at most 13.20 % (14.57 %), pm_buffer at least 63.9 deg (65.0 deg), startup at most 3.37 us, power 1.041 mW, and every drawn block's configuration SIGNOFF PASS. Three costs are open:
+- model_spo at 100 uA moved outside +-2 ps at every corner (+2.82 to +7.18 ps, against +1.20 to +2.19 ps at six points in the CI run of 6d1d2d1). With VCTRL and X held the model's charge still matches within 0.019 fC, so the difference comes with X free; it is not traced.
+- spo_slope at 100 uA rose by about 3 points (worst +24.3 % at ss_hot, from +21.5 %); the scratch runs put that on the narrower SN dummies (C_X and the zero resistor alone left it at 16.77 % at tt).
+- The ripple's part at 160 MHz grew from 18.3 to 93.4 uV to 302 to 335 uV (`make datasheet-plots` on that run), a reference spur of -66 dBc for a 500 MHz/V VCO against -77 dBc or better before, while the peak-to-peak value fell. The specification bounds only the peak-to-peak value; a repair that meets the row and keeps the spur is still to be found (the regated dummies above raised the peak-to-peak ripple).
+
