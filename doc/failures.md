@@ -234,3 +234,15 @@ The CI run of 54139b3 (fresh clone, empty HOME) confirmed it: ripple_crossing 3.
 - spo_slope at 100 uA rose by about 3 points (worst +24.3 % at ss_hot, from +21.5 %); the scratch runs put that on the narrower SN dummies (C_X and the zero resistor alone left it at 16.77 % at tt).
 - The ripple's part at 160 MHz grew from 18.3 to 93.4 uV to 302 to 335 uV (`make datasheet-plots` on that run), a reference spur of -66 dBc for a 500 MHz/V VCO against -77 dBc or better before, while the peak-to-peak value fell. The specification bounds only the peak-to-peak value; a repair that meets the row and keeps the spur is still to be found (the regated dummies above raised the peak-to-peak ripple).
 
+
+Scratch runs after that CI run (the ripple deck on edited copies of the extracted netlist of 4e0f015 with C_X 8.2 pF and the 4.7 kohm zero resistor, ss with bcs passives at 0 C, skew fixed at +8.71 ps; the part at 160 MHz from the last two cycles) put the spur on the SN and X dummies being unequal:
+
+| SN dummy | X dummy | ripple | part at 160 MHz | spo slope error, tt, 100 uA |
+|---|---|---|---|---|
+| 4 um | 4 um, C_X 6 pF (4e0f015) | 4.94 mV | 57 uV | 16.77 % |
+| 2 um | 4 um (54139b3) | 3.32 mV | 402 uV | 19.38 % (C_X 8.9 pF) |
+| 2 um | 2 um | 3.51 mV | 171 uV | 18.90 % |
+| 2.5 um | 2.5 um | 3.80 mV | 98 uV | not run |
+| 3 um | 3 um | 4.10 mV | 40 uV | 18.57 % |
+
+Equal 2 um dummies are the next candidate; they have not had the whole sign-off, and model_spo's miss is not traced.
