@@ -34,8 +34,11 @@ VBP_TRUNK, VDD_TRUNK, OUT_TRUNK = -1.0, -2.0, 84.0
 RC_X = 88.0
 OUT_VIA = (102.5, 17.0)
 CX_ORIGIN = (0.6, 0.8)
-CC_ORIGIN = (77.6, 25.6)
 CX_SIDE, CC_SIDE = 74, 38
+# 3 um between the two MIMs keeps their TopMetal1 apart (TM1.b)
+CC_ORIGIN = (CX_ORIGIN[0] + CX_SIDE + 3.0, 25.6)
+# the Miller zero resistor, its upper head kept below CC's bottom plate
+RC_L, RC_TOP = 18, 23.7
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -216,7 +219,7 @@ def capacitors():
 
 
 def miller_resistor(band, cc):
-    resistor = core.Resistor(1, 18, RC_X, 5.7)
+    resistor = core.Resistor(1, RC_L, RC_X, RC_TOP - RC_L)
     (xd, yd), (xn, yn) = resistor.heads
     core.via(xd, yd, "Metal1", "Metal2")
     core.vwire("Metal2", xd, yd, band.track["D1"])
