@@ -422,7 +422,7 @@ C {lab_pin.sym} 2420 -650 2 0 {name=l_MSD_d lab=X}
 C {lab_pin.sym} 2380 -620 0 0 {name=l_MSD_g lab=GDB}
 C {lab_pin.sym} 2420 -590 2 0 {name=l_MSD_s lab=IDN}
 C {lab_pin.sym} 2420 -620 2 0 {name=l_MSD_b lab=VSS}
-T {dummies, gates one stage ahead in antiphase: 2u on SN, 4u on X} 2960 -1220 0 0 0.25 0.25 {}
+T {dummies, gates one stage ahead in antiphase: 2u on SN and on X} 2960 -1220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -1100 0 0 {name=MKA
 l=0.13u
 w=2u
@@ -436,9 +436,10 @@ C {lab_pin.sym} 2980 -1100 0 0 {name=l_MKA_g lab=NU}
 C {lab_pin.sym} 3020 -1070 2 0 {name=l_MKA_s lab=SN}
 C {lab_pin.sym} 3020 -1100 2 0 {name=l_MKA_b lab=VSS}
 T {takes back part of MSA's charge; 4u on SN led GUP's fall by three stages and lifted SN 11 mV at a pulse's end} 3070 -1112 0 0 0.20 0.20 {}
+T {equal to the SN dummy: a 4u X dummy left 0.3 mV at 160 MHz on VCTRL} 3070 -952 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -940 0 0 {name=MKB
 l=0.13u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -462,7 +463,7 @@ C {lab_pin.sym} 3020 -750 2 0 {name=l_MKC_s lab=SN}
 C {lab_pin.sym} 3020 -780 2 0 {name=l_MKC_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -620 0 0 {name=MKD
 l=0.13u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos

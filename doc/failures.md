@@ -246,3 +246,16 @@ Scratch runs after that CI run (the ripple deck on edited copies of the extracte
 | 3 um | 3 um | 4.10 mV | 40 uV | 18.57 % |
 
 Equal 2 um dummies are the next candidate; they have not had the whole sign-off, and model_spo's miss is not traced.
+
+## Model against transistors at 100 uA after the ripple repair: +4.59 ps at tt against 2 ps (mended at tt and ss_cold; ff_hot open)
+The ripple repair of 54139b3 (2 um SN dummies beside 4 um X dummies, C_X 8.2 pF, the 4.7 kohm zero resistor) moved model_spo at 100 uA outside +-2 ps at every corner: tt +4.59 ps, ss_cold +3.00 ps, ff_hot +7.18 ps (CI run of 54139b3), where tt and ss_cold had held and ff_hot had read +2.19 ps. The locked row stood on the pending list as a whole, so nothing failed. The rows model_spo_held, model_spo_held_ff_hot and model_spo_ff_hot_100u in signoff/mimic_pump.toml now hold those cases.
+
+Cause: the unequal dummies. With VCTRL and X held the model's charge matched the held bench within 0.012 fC; the error came with X free, where the X dummies' larger charge moves X during and after each pulse and the pairs share charge with SN at X's level (+0.39 fC per mV of X above SN at tt, +0.54 fC at ff_hot).
+
+Attempts (`signoff sim signoff/mimic_pump.toml model`, extracted core, buffer and bias, 100 uA):
+- Equal 2 um dummies on SN and X (kept): tt +0.32 ps, ss_cold -0.49 ps, ff_hot +2.53 ps; 25 uA +0.42 to +0.58 ps at tt, ss_cold and ff_hot; ripple_crossing 3.48 mV (0 C) and 3.39 mV (85 C).
+- 2.5 um dummies on both: ff_hot +2.93 ps (ripple_crossing 3.79 mV at 0 C).
+- 2 um dummies with C_X back at 6 pF and the 3.7 kohm zero resistor: ff_hot +2.97 ps (ripple_crossing 3.78 mV at 0 C).
+- The model's buffer fitted with the fewest real poles that hold both admittances within 5 % (four at ff_hot, one of them at 84 GHz, against two with a 7.4 % drive error): ff_hot +2.40 ps. Not kept: a pole at 84 GHz under the model's 1 ps steps, and direct conductances of 871 and -13.7 mS that nearly cancel its residue.
+
+What is left at ff_hot, 100 uA (traced at +10 ps skew on the kept design): the transistors' charge per cycle rises with skew faster with X free than with X held (0.129 against 0.122 fC/ps), the model's slower (0.110 fC/ps). X between pulses sits 0.07 mV higher in the model, whose buffer offset is linearised from X held at its input (-0.50 mV, against -0.56 mV in unity gain), and X's waveform at the pulse's end runs about 25 ps ahead of the transistors'. The difference builds up during the pulse and in the nanosecond after it.
