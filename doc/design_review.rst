@@ -364,8 +364,13 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
    * - I19
      - Ripple 4.82 to 4.94 mV with slow transistors and bcs passives.
      - high
-     - SN dummies 2 um, C_X 8.2 pF, Miller zero 4.7 kohm.
-     - Row ripple_crossing, signoff/mimic_pump_crossings.toml: 3.30 mV (CI run of 54139b3, extracted).
+     - Dummies 2 um, C_X 8.2 pF, Miller zero 4.7 kohm.
+     - Row ripple_crossing, signoff/mimic_pump_crossings.toml: 3.48 mV (CI run of cb9f195, extracted).
+   * - I23
+     - model_spo at 100 uA +2.82 to +7.18 ps after the ripple repair.
+     - high
+     - Equal 2 um dummies on SN and X; ff_hot at 100 uA open.
+     - Own rows model_spo_held (-0.49 to +0.58 ps), model_spo_ff_hot_100u (+2.53 ps, pending); CI run of cb9f195, model and extracted.
 
 Records outside CI
 ------------------

@@ -27,7 +27,7 @@ ranges, 25 uA and 100 uA, chosen by the static pin RANGE.
 |---|---|---|
 | mp_bias | xschem, drawn by layout/mp_bias.py | cascoded NMOS and PMOS mirror bias from the 10 uA reference |
 | mp_isrc | xschem | four main 25 uA unit pairs (one to each slice) and four replica units; each up unit a fixed share on VBP and a servoed trim share on VGP |
-| mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, with dummies gated one stage ahead (2 um on SN, 4 um on X), each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges, with wide devices where a pulse starts and narrow ones where it ends; EN low parks the slice on X |
+| mp_slice | xschem | one range slice: a unit's up and down steering pairs (NMOS, 6 um, one finger) into SN or X, with dummies gated one stage ahead (2 um on SN and on X), each driven by its own local gate and cross-coupled NAND pair from UP or DN alone, so it regenerates its own make-before-break edges, with wide devices where a pulse starts and narrow ones where it ends; EN low parks the slice on X |
 | mp_sw | xschem | replica switches (copies of the slice device, always on) into REP; the spike filter from SN to OUT (R1, 222 ohm rppd) with 4 pF from SN to X |
 | mp_ramp | xschem | replica amplifier with the REP compensation network; while RESET_B is low it parks at its balance point and holds REP at X through a transmission gate (port PARK) |
 | mp_ubuf | xschem, drawn by layout/mp_ubuf.py | unity-gain buffer holding X at VCTRL, with the hold capacitor C_X (8.2 pF) |
@@ -57,7 +57,7 @@ core's GDS.
 | mp_pfd | 40 x 40 um | 1,600 um2 | stock flow; up and down paths mirrored about the die's middle | signoff/mimic_pump.toml, pfd_flow |
 
 The areas are those that `signoff run` prints for each configuration in the CI run of
-54139b3. Each configuration judges its block alone: DRC, LVS against build/lvs/CELL.spice
+cb9f195. Each configuration judges its block alone: DRC, LVS against build/lvs/CELL.spice
 (the leaf netlists without their estimated wire loads, and for the core spice/mp_core.spice),
 capacitance extraction, and its row, with the block's neighbours in the macro as schematics.
 The core's planted layout fault (tests/faults/fault_layout.patch, slice 1's enable track bridged
@@ -68,7 +68,7 @@ and R23).
 
 ## Results
 
-The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit 54139b3
+The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit cb9f195
 with an empty HOME (`signoff run signoff/mimic_pump.toml`), with the drawn core, buffer and
 bias as extracted (capacitance only), the PFD with its routed wiring from the stock flow's SPEF,
 and the loop filter as its schematic (leaf cells from xschem, PFD from Yosys). "Extracted" below
@@ -79,18 +79,18 @@ it occurred, and the range of all values after the status.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.78 % | tt, 100 uA | extracted | met (2.43 % to 8.78 %) |
-| function: the same at every corner | at most 15 % | 13.20 % | ss_hot, 100 uA | extracted | met (1.97 % to 13.20 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.73 % | tt, 100 uA | extracted | met (2.39 % to 8.73 %) |
+| function: the same at every corner | at most 15 % | 13.14 % | ss_hot, 100 uA | extracted | met (1.93 % to 13.14 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.602 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +7.97 ps | ff_hot, 100 uA | extracted | met (-5.10 ps to +7.97 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.83 mV | ff_hot, 100 uA | extracted | met (2.21 mV to 2.83 mV) |
-| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.30 mV | ss_bcs_cold, 100 uA | extracted | met (3.30 mV to 3.30 mV) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.581 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +9.07 ps | ff_hot, 100 uA | extracted | met (-7.14 ps to +9.07 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.43 mV | ff_hot, 100 uA | extracted | met (2.19 mV to 2.43 mV) |
+| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.48 mV | ss_bcs_cold, 100 uA | extracted | met (3.39 mV to 3.48 mV) |
 | pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 63.9 deg | ff_hot, 25 uA | extracted | met (63.9 deg to 73.0 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 64.0 deg | ff_hot, 25 uA | extracted | met (64.0 deg to 73.0 deg) |
 | startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.041 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +7.18 ps | ff_hot, 100 uA | model and extracted | missed (+1.50 ps to +7.18 ps; every 100 uA point outside, see below) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.037 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed at ff_hot, 100 uA alone, unmet after three recorded attempts (-0.49 ps to +2.53 ps; see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
@@ -100,20 +100,21 @@ it occurred, and the range of all values after the status.
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
 | own acquire: from 0 V to 0.30 V | at most 4 us | 1.16 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.16 us) |
 | own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.398 mV | ff_hot, 25 uA | extracted | met (0.012 mV to 0.398 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +9.12 % | ff_hot, 100 uA | extracted | met (+9.12 % to +24.3 %) |
-| own spo_slope: signed slope error | at most +15 % | +24.3 % | ss_hot, 100 uA | extracted | missed (+9.12 % to +24.3 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +17.6 ps | tt, 100 uA sample 5 | extracted | missed (-12.66 ps to +17.6 ps) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +6.38 % | ff_hot, 100 uA | extracted | met (+6.38 % to +23.8 %) |
+| own spo_slope: signed slope error | at most +15 % | +23.8 % | ss_hot, 100 uA | extracted | missed (+6.38 % to +23.8 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | -17.24 ps | tt, 25 uA sample 5 | extracted | missed (-17.24 ps to +15.26 ps) |
+| own model_spo_held: model_spo at tt and ss_cold, both ranges | within +-2 ps | +0.58 ps | tt, 25 uA | model and extracted | met (-0.49 ps to +0.58 ps) |
+| own model_spo_held_ff_hot: model_spo at ff_hot, 25 uA | within +-2 ps | +0.42 ps | ff_hot, 25 uA | model and extracted | met |
+| own model_spo_ff_hot_100u: model_spo at ff_hot, 100 uA, against its best before the ripple repair | at most +2.19 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed |
 
 signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
 rows, because the filter and the PFD have no layout in that configuration; the runs' cells.spice
-holds the extracted core, buffer and bias. The three missed rows stand in `signoff/pending`:
-spo_mismatch and model_spo after three recorded attempts each, spo_slope after one attempt on
-the extracted core (three on the schematic) (`doc/failures.md`). The ripple repair of this commit
-(2 um SN dummies, C_X 8.2 pF) moved model_spo at 100 uA outside its limit at every corner
-(+2.82 to +7.18 ps, against +1.20 to +2.19 ps in the CI run of 6d1d2d1 with ff_hot alone
-outside) and spo_slope's worst from +21.5 to +24.3 %; the model's fit of the buffer now holds at
-ss_hot, and spo_mismatch narrowed to -12.66 to +17.6 ps (2 of 12 outside). These are open in
-`doc/failures.md`. The run ends SIGNOFF OPEN, `signoff run signoff/mimic_pump_crossings.toml`
+holds the extracted core, buffer and bias. The missed rows stand in `signoff/pending`:
+spo_mismatch, model_spo and model_spo_ff_hot_100u after three recorded attempts each, spo_slope
+after one attempt on the extracted core (three on the schematic) (`doc/failures.md`). model_spo
+misses at ff_hot, 100 uA alone (+2.53 ps); its own rows model_spo_held and model_spo_held_ff_hot
+hold the cases where it held before the ripple repair of 54139b3, and model_spo_ff_hot_100u holds
+ff_hot at 100 uA to its best before that repair, +2.19 ps (CI run of 6d1d2d1). The run ends SIGNOFF OPEN, `signoff run signoff/mimic_pump_crossings.toml`
 ends SIGNOFF PASS, and
 `signoff run` ends SIGNOFF PASS for each drawn block (signoff/mp_core.toml, mp_ubuf, mp_bias,
 mp_lpf):
@@ -121,8 +122,8 @@ mp_lpf):
 | block, row | limit | worst | where | status |
 |---|---|---|---|---|
 | mp_core, mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | met |
-| mp_ubuf, pm_buffer with its load in the macro | at least 55 deg | 63.9 deg | ff_hot, 25 uA | met (63.9 to 72.7 deg) |
-| mp_bias, startup of the bias alone | at most 5 us | 3.07 us | ff_hot | met (2.43 to 3.07 us) |
+| mp_ubuf, pm_buffer with its load in the macro | at least 55 deg | 64.0 deg | ff_hot, 25 uA | met (64.0 to 72.8 deg) |
+| mp_bias, startup of the bias alone | at most 5 us | 3.08 us | ff_hot | met (2.44 to 3.08 us) |
 | mp_lpf, own lpf_named: against 2 kohm, 20 pF and 2 pF | at most 10 % | 1.42 % | tt | met |
 | mp_lpf, own lpf_layout: drawn against its schematic | at most 3 % | 0.33 % | ff_hot | met (0.24 to 0.33 %) |
 
@@ -132,41 +133,44 @@ The design failures met so far, with cause and fix, and the records of each atte
 
 ### CI time
 
-`.ci/run` on a fresh clone of commit 54139b3 with an empty HOME, alone on 8 cores, took 4303 s
-(71.7 min) and exited 0: the main job on the power bench, the flow, the build and the tests about
-2.5 min, the macro's spec stage 3784 s and its faults 371 s, with the four block configurations
-and the crossings configuration beside them. The 30 min aim (R25) is not met. The table below,
-from that run's folders (`python3 scripts/bench_minutes.py build/signoff/NAME`), adds up to 475
-CPU minutes for the macro's spec stage, 59 min on 8 cores even if packed without a gap. In the
-CI run of 6d1d2d1 the acquire bench, listed first in the configuration, started about 40 min
-into the stage, so the order of the list does not set the order of the runs.
+`.ci/run` on a fresh clone of commit cb9f195 with an empty HOME, alone on 8 cores, took 4570 s
+(76.2 min) and exited 0: the macro's spec stage 4049 s and its faults 301 s, and 220 s for the
+rest (tools, the main job on the power bench, the flow, the build and the tests), with the four
+block configurations and the crossings configuration beside the macro. The 30 min aim (R25) is
+not met. The table below, from that run's folders (`python3 scripts/bench_minutes.py
+build/signoff/NAME`), adds up to 499 CPU minutes for the macro's spec stage, 62 min on 8 cores
+even if packed without a gap. In the CI run of 6d1d2d1 the acquire bench, listed first in the
+configuration, started about 40 min into the stage, so the order of the list does not set the
+order of the runs.
 
 | configuration | stage | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|---|---|
-| mimic_pump | spec | spo | 20 | 164.0 | 13.3 |
-| mimic_pump | spec | acquire | 8 | 117.0 | 26.9 |
-| mimic_pump | spec | model | 8 | 66.6 | 9.0 |
-| mimic_pump | spec | function | 8 | 57.8 | 8.8 |
-| mimic_pump | spec | ripple | 4 | 28.8 | 8.2 |
-| mimic_pump | spec | startup | 8 | 12.3 | 1.7 |
-| mimic_pump | faults | startup | 8 | 12.0 | 1.7 |
-| mimic_pump | spec | mismatch | 38 | 10.2 | 0.8 |
-| mimic_pump | spec | pm_replica | 8 | 8.3 | 1.4 |
-| mimic_pump | spec | pm_buffer | 8 | 6.6 | 1.0 |
-| mimic_pump | spec | hold | 8 | 1.6 | 0.2 |
-| mimic_pump | faults | mismatch | 8 | 1.5 | 0.2 |
-| mimic_pump | spec | power | 1 | 1.2 | 1.2 |
+| mimic_pump | spec | spo | 20 | 161.1 | 14.2 |
+| mimic_pump | spec | acquire | 8 | 122.8 | 27.9 |
+| mimic_pump | spec | model | 8 | 73.7 | 10.0 |
+| mimic_pump | spec | function | 8 | 66.5 | 9.1 |
+| mimic_pump | spec | ripple | 4 | 33.3 | 9.0 |
+| mimic_pump | spec | startup | 8 | 13.5 | 1.9 |
+| mimic_pump | faults | startup | 8 | 9.6 | 1.4 |
+| mimic_pump | spec | pm_buffer | 8 | 8.6 | 1.3 |
+| mimic_pump | spec | pm_replica | 8 | 7.9 | 1.5 |
+| mimic_pump | spec | mismatch | 38 | 7.6 | 0.3 |
+| mimic_pump | spec | hold | 8 | 1.7 | 0.3 |
+| mimic_pump | spec | power | 1 | 1.6 | 1.6 |
+| mimic_pump | faults | mismatch | 8 | 1.2 | 0.2 |
 | mimic_pump | spec | noise | 8 | 0.8 | 0.1 |
 | mimic_pump | spec, faults | pfd_tb, pfd_flow | 3 | 0.0 | 0.0 |
-| mimic_pump_crossings | spec | ripple | 2 | 32.3 | 21.1 |
-| mp_ubuf | spec | pm_buffer | 8 | 11.1 | 1.7 |
-| mp_core | spec | mismatch | 8 | 3.5 | 1.0 |
-| mp_bias | spec | startup | 4 | 1.1 | 0.4 |
-| mp_lpf | spec | lpf | 4 | 0.7 | 0.3 |
+| mimic_pump_crossings | spec | ripple | 2 | 34.1 | 22.0 |
+| mp_ubuf | spec | pm_buffer | 8 | 12.9 | 2.2 |
+| mp_core | spec | mismatch | 8 | 4.9 | 1.3 |
+| mp_bias | spec | startup | 4 | 2.0 | 0.8 |
+| mp_lpf | spec | lpf | 4 | 1.1 | 0.6 |
 
-The crossings configuration's two ripple runs (32.3 CPU minutes, one core beside the macro)
-are the new bench of this run; its longest run took 21.1 min, beside the macro's stage. Against the CI run of 6d1d2d1 (504 CPU minutes in the spec stage) the macro's
-spec stage took 29 CPU minutes less, most of it in spo (-9), acquire (-9) and ripple (-8).
+The model bench's three own rows (model_spo_held, model_spo_held_ff_hot, model_spo_ff_hot_100u)
+share the model bench's runs and add none. Against the CI run of 54139b3 (475 CPU minutes in the
+spec stage, 4303 s in all) the macro's spec stage took 24 CPU minutes more, most of it in function
+(+8.7), model (+7.1), acquire (+5.8) and ripple (+4.5); the design change of cb9f195 is two dummy
+widths, and these differences were not traced.
 
 ## Departures from the plan
 
@@ -178,8 +182,10 @@ spec stage took 29 CPU minutes less, most of it in spo (-9), acquire (-9) and ri
   PFD, a few ps of the PFD's pulse-width error became charge, and the offset spread over six
   mismatch samples was 27 ps sigma in the 25 uA range (split table in doc/failures.md).
 - Every steering switch is an NMOS pass device of one 6 um finger, with dummies of 2 um on SN
-  and 4 um on X. Narrower fingers starve the up source at ss_cold (R12); wider switches raise the
-  ripple above 4 mV, and so did 4 um SN dummies with slow transistors and bcs passives.
+  and on X. Narrower fingers starve the up source at ss_cold (R12); wider switches raise the
+  ripple above 4 mV, and so did 4 um SN dummies with slow transistors and bcs passives. With 4 um
+  X dummies beside the 2 um SN ones, the model missed the transistors' offset by +2.8 to +7.2 ps
+  at 100 uA and the ripple's part at 160 MHz doubled.
   The replica's always-on switches are copies of the slice device.
 - mp_ramp and mp_core have a RESET_B port. While RESET_B is low, mp_ramp joins REP to X (its
   port PARK) through a transmission gate of 16 um devices, shorts its first-stage outputs and
@@ -196,7 +202,7 @@ spec stage took 29 CPU minutes less, most of it in spo (-9), acquire (-9) and ri
   mismatch in every block, and each mV of X above VCTRL moves the offset by about -3.8 ps
   (25 uA) and -3.2 ps (100 uA) (`make spo-split CORE=extracted`, commit f217e1d, six samples at
   tt, extracted core). Its loop crosses over at 23.4 to 34.2 MHz (pm_buffer bench,
-  CI run of 54139b3), not 80 MHz: X is held by C_X and
+  CI run of cb9f195), not 80 MHz: X is held by C_X and
   by the 4 pF of the spike filter, so the buffer only has to restore X between pulses.
 - The switches steer into an inner node SN with R1 (222 ohm rppd, 8 um x 6 um) to OUT and 4 pF
   from SN to X. SN holds the gate-edge charge of each switching instant and OUT gets its average;
@@ -257,9 +263,9 @@ deliberate test bug, and each must turn a passing row into a failing one.
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of 54139b3) |
-| tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (5.08 to 21.75 % over the corners and ranges, every point outside, CI run of 6d1d2d1) |
-| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs, CI run of 54139b3) |
+| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of cb9f195) |
+| tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (5.08 to 21.75 % over the corners and ranges, every point outside, CI run of cb9f195) |
+| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs, CI run of cb9f195) |
 | tests/faults/fault_layout.patch (signoff/mp_core.toml) | slice 1's enable track bridged to RANGE | LVS of mp_core |
 
 ## PFD and its flow

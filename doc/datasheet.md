@@ -73,24 +73,24 @@ Each row of the specification, with its limit and the worst value over the four 
 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ss_hot at 1.14 V and 85 C, ff_hot at 1.26 V and 85 C)
 and both ranges. The transistor rows simulate the drawn core, buffer and bias as extracted
 (capacitance) with the loop filter as its schematic and the PFD with its routed wiring. The
-figures come from the sign-off inside `.ci/run` on a fresh clone of commit 54139b3 (`signoff run
+figures come from the sign-off inside `.ci/run` on a fresh clone of commit cb9f195 (`signoff run
 signoff/mimic_pump.toml`, and `signoff/mimic_pump_crossings.toml` for ripple_crossing), and the
 curves below from the raw files of that run.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.78 % | tt, 100 uA | extracted | met (2.43 % to 8.78 %) |
-| function: the same at every corner | at most 15 % | 13.20 % | ss_hot, 100 uA | extracted | met (1.97 % to 13.20 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.73 % | tt, 100 uA | extracted | met (2.39 % to 8.73 %) |
+| function: the same at every corner | at most 15 % | 13.14 % | ss_hot, 100 uA | extracted | met (1.93 % to 13.14 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.602 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +7.97 ps | ff_hot, 100 uA | extracted | met (-5.10 ps to +7.97 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.83 mV | ff_hot, 100 uA | extracted | met (2.21 mV to 2.83 mV) |
-| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.30 mV | ss_bcs_cold, 100 uA | extracted | met (3.30 mV to 3.30 mV) |
+| mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.581 % | tt, 100 uA, sigma of 30 samples | extracted | met |
+| spo: static phase offset at 0.40 V | within +-12 ps | +9.07 ps | ff_hot, 100 uA | extracted | met (-7.14 ps to +9.07 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.43 mV | ff_hot, 100 uA | extracted | met (2.19 mV to 2.43 mV) |
+| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.48 mV | ss_bcs_cold, 100 uA | extracted | met (3.39 mV to 3.48 mV) |
 | pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 63.9 deg | ff_hot, 25 uA | extracted | met (63.9 deg to 73.0 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 64.0 deg | ff_hot, 25 uA | extracted | met (64.0 deg to 73.0 deg) |
 | startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.041 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +7.18 ps | ff_hot, 100 uA | model and extracted | missed (+1.50 ps to +7.18 ps; every 100 uA point outside, see below) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.037 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed at ff_hot, 100 uA alone, unmet after three recorded attempts (-0.49 ps to +2.53 ps; see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
@@ -100,9 +100,12 @@ curves below from the raw files of that run.
 | stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
 | own acquire: from 0 V to 0.30 V | at most 4 us | 1.16 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.16 us) |
 | own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.398 mV | ff_hot, 25 uA | extracted | met (0.012 mV to 0.398 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +9.12 % | ff_hot, 100 uA | extracted | met (+9.12 % to +24.3 %) |
-| own spo_slope: signed slope error | at most +15 % | +24.3 % | ss_hot, 100 uA | extracted | missed (+9.12 % to +24.3 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +17.6 ps | tt, 100 uA sample 5 | extracted | missed (-12.66 ps to +17.6 ps) |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +6.38 % | ff_hot, 100 uA | extracted | met (+6.38 % to +23.8 %) |
+| own spo_slope: signed slope error | at most +15 % | +23.8 % | ss_hot, 100 uA | extracted | missed (+6.38 % to +23.8 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | -17.24 ps | tt, 25 uA sample 5 | extracted | missed (-17.24 ps to +15.26 ps) |
+| own model_spo_held: model_spo at tt and ss_cold, both ranges | within +-2 ps | +0.58 ps | tt, 25 uA | model and extracted | met (-0.49 ps to +0.58 ps) |
+| own model_spo_held_ff_hot: model_spo at ff_hot, 25 uA | within +-2 ps | +0.42 ps | ff_hot, 25 uA | model and extracted | met |
+| own model_spo_ff_hot_100u: model_spo at ff_hot, 100 uA, against its best before the ripple repair | at most +2.19 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed |
 
 ### Small-skew gain
 
@@ -114,15 +117,16 @@ gain is that of the function row.
 
 | corner | 25 uA: gain | offset | 100 uA: gain | offset |
 |---|---|---|---|---|
-| tt | 1.111 | -3.68 ps | 1.198 | +4.10 ps |
-| ss_cold | 1.129 | +0.68 ps | 1.185 | +6.78 ps |
-| ss_hot | 1.116 | -5.10 ps | 1.243 | +1.90 ps |
-| ff_hot | 1.118 | -3.79 ps | 1.091 | +7.97 ps |
+| tt | 1.106 | -5.85 ps | 1.190 | +5.05 ps |
+| ss_cold | 1.129 | -1.13 ps | 1.179 | +7.69 ps |
+| ss_hot | 1.104 | -7.14 ps | 1.238 | +2.51 ps |
+| ff_hot | 1.122 | -6.35 ps | 1.064 | +9.07 ps |
 
-The gain is 1.09 to 1.24. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
+The gain is 1.06 to 1.24. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
 the width difference of the PFD's UP and DN growing 1.19 to 1.22 times as fast as the skew,
 because UP and DN have not reached VDD when the shortest pulse ends, with the slices adding 0.02
-to 0.03 (before the SN dummies went from 4 to 2 um, which added about 0.03 at 100 uA). There is
+to 0.03 with 4 um dummies; the 2 um dummies on SN and X add about 0.02 more at tt, 100 uA (1.168
+with 4 um dummies, scratch spo run in doc/failures.md). There is
 no dead zone (own row spo_gain_low). A gain above 1.15 (tt, ss_cold and ss_hot at 100 uA) is open
 (own row spo_slope).
 
@@ -149,11 +153,12 @@ Ripple on VCTRL over one cycle at the zero-charge skew, 100 uA range (ripple ben
 ![ripple](datasheet_ripple.png)
 
 The curves are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the raw files
-of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 302 to
-335 uV, a reference spur of -66.5 to -65.6 dBc (worst ss_cold) for a VCO of 500 MHz/V; use these
-figures, not the model's, for the spur. Before the SN dummies went from 4 to 2 um (CI run of
-6d1d2d1) it was 18.3 to 93.4 uV, -90.9 to -76.7 dBc: the peak-to-peak ripple fell, but its part at
-160 MHz grew (cause not traced; open in doc/failures.md).
+of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 134 to
+156 uV, a reference spur of -73.6 to -72.2 dBc (worst ff_hot) for a VCO of 500 MHz/V; use these
+figures, not the model's, for the spur. With 4 um dummies on SN and X (CI run of 6d1d2d1) it was
+18.3 to 93.4 uV, -90.9 to -76.7 dBc, with a larger peak-to-peak ripple; the 2 um dummies that bring
+the ripple within its row with slow transistors and bcs passives cost that part of the spur
+(doc/failures.md).
 
 ## Real-number model
 
@@ -198,24 +203,25 @@ The model bench (`model`) builds the parameters, runs the spo bench's search (on
 ps either side of zero skew) on the transistors and the same search on the model, and prints the
 difference; nothing of the model is set from that transistor run. It also prints the worst error of
 the model's charge per cycle with VCTRL and X held against the held transient at its skews, and
-the model's ripple at its zero-charge skew (CI run of 54139b3, every corner, extracted core, buffer and bias, routed PFD):
+the model's ripple at its zero-charge skew (CI run of cb9f195, every corner, extracted core, buffer and bias, routed PFD):
 
 | corner | range | transistors (ps) | model (ps) | difference (ps) | held charge error (fC) | model ripple (mV) |
 |---|---|---|---|---|---|---|
-| tt | 25 uA | -3.58 | -1.78 | +1.80 | +0.0023 | 0.67 |
-| tt | 100 uA | +3.85 | +8.43 | +4.59 | -0.0120 | 2.51 |
-| ss_cold | 25 uA | +0.64 | +2.15 | +1.51 | +0.0014 | 0.62 |
-| ss_cold | 100 uA | +6.26 | +9.26 | +3.00 | -0.0082 | 2.33 |
-| ss_hot | 25 uA | -4.87 | -3.37 | +1.50 | +0.0008 | 0.61 |
-| ss_hot | 100 uA | +1.80 | +4.62 | +2.82 | +0.0076 | 2.32 |
-| ff_hot | 25 uA | -3.84 | -1.92 | +1.91 | +0.0028 | 0.81 |
-| ff_hot | 100 uA | +7.26 | +14.44 | +7.18 | -0.0185 | 3.00 |
+| tt | 25 uA | -5.69 | -5.10 | +0.58 | -0.0011 | 0.54 |
+| tt | 100 uA | +4.77 | +5.08 | +0.32 | -0.0096 | 2.45 |
+| ss_cold | 25 uA | -1.06 | -0.61 | +0.45 | -0.0006 | 0.51 |
+| ss_cold | 100 uA | +7.10 | +6.61 | -0.49 | -0.0074 | 2.44 |
+| ss_hot | 25 uA | -6.81 | -6.41 | +0.40 | +0.0022 | 0.50 |
+| ss_hot | 100 uA | +2.38 | +1.91 | -0.47 | -0.0071 | 2.37 |
+| ff_hot | 25 uA | -6.39 | -5.97 | +0.42 | +0.0027 | 0.65 |
+| ff_hot | 100 uA | +8.36 | +10.89 | +2.53 | -0.0162 | 2.62 |
 
-The model reads +1.50 to +7.18 ps later than the transistors; every 100 uA point is outside the
-+-2 ps of model_spo, which stands open (doc/failures.md). With VCTRL and X held, the model's charge
-still matches within 0.019 fC; the difference comes with X free (not traced yet). The transistors'
-ripple bench reads 2.21 to 2.83 mV at 100 uA in the same run, against the model's 2.32 to
-3.00 mV.
+The model is within -0.49 to +0.58 ps of the transistors at seven of the eight points. At ff_hot,
+100 uA it reads +2.53 ps later, outside the +-2 ps of model_spo and above +2.19 ps, its figure
+before the ripple repair; that case is unmet after three recorded attempts and stands open
+(doc/failures.md). With VCTRL and X held, the model's charge matches within 0.017 fC there too; the
+difference comes with X free. The transistors' ripple bench reads 2.19 to 2.43 mV at 100 uA in the
+same run, against the model's 2.37 to 2.62 mV.
 
 `make model-records CORE=extracted` (commit f217e1d, tt, parameters from block simulations on
 the extracted core and the routed PFD) puts the model in a loop with a linear VCO of 500 MHz/V

@@ -245,7 +245,7 @@ Scratch runs after that CI run (the ripple deck on edited copies of the extracte
 | 2.5 um | 2.5 um | 3.80 mV | 98 uV | not run |
 | 3 um | 3 um | 4.10 mV | 40 uV | 18.57 % |
 
-Equal 2 um dummies are the next candidate; they have not had the whole sign-off, and model_spo's miss is not traced.
+Equal 2 um dummies are the next candidate; they have not had the whole sign-off, and model_spo's miss is not traced. (They landed in cb9f195: next entry.)
 
 ## Model against transistors at 100 uA after the ripple repair: +4.59 ps at tt against 2 ps (mended at tt and ss_cold; ff_hot open)
 The ripple repair of 54139b3 (2 um SN dummies beside 4 um X dummies, C_X 8.2 pF, the 4.7 kohm zero resistor) moved model_spo at 100 uA outside +-2 ps at every corner: tt +4.59 ps, ss_cold +3.00 ps, ff_hot +7.18 ps (CI run of 54139b3), where tt and ss_cold had held and ff_hot had read +2.19 ps. The locked row stood on the pending list as a whole, so nothing failed. The rows model_spo_held, model_spo_held_ff_hot and model_spo_ff_hot_100u in signoff/mimic_pump.toml now hold those cases.
@@ -259,3 +259,5 @@ Attempts (`signoff sim signoff/mimic_pump.toml model`, extracted core, buffer an
 - The model's buffer fitted with the fewest real poles that hold both admittances within 5 % (four at ff_hot, one of them at 84 GHz, against two with a 7.4 % drive error): ff_hot +2.40 ps. Not kept: a pole at 84 GHz under the model's 1 ps steps, and direct conductances of 871 and -13.7 mS that nearly cancel its residue.
 
 What is left at ff_hot, 100 uA (traced at +10 ps skew on the kept design): the transistors' charge per cycle rises with skew faster with X free than with X held (0.129 against 0.122 fC/ps), the model's slower (0.110 fC/ps). X between pulses sits 0.07 mV higher in the model, whose buffer offset is linearised from X held at its input (-0.50 mV, against -0.56 mV in unity gain), and X's waveform at the pulse's end runs about 25 ps ahead of the transistors'. The difference builds up during the pulse and in the nanosecond after it.
+
+CI run of cb9f195 (fresh clone, empty HOME, alone, exit 0 after 4570 s): model_spo -0.49 to +0.58 ps at seven points and +2.53 ps at ff_hot, 100 uA (model_spo_held and model_spo_held_ff_hot met; model_spo_ff_hot_100u and model_spo open); ss_hot at 100 uA, outside at +2.82 ps in the run of 54139b3, reads -0.47 ps. ripple_crossing 3.39 to 3.48 mV, ripple 2.19 to 2.43 mV, function at most 13.14 %, pm_buffer at least 64.0 deg, and every drawn block's configuration SIGNOFF PASS. The ripple's part at 160 MHz fell from 302 to 335 uV to 134 to 156 uV (-72.2 dBc at worst for 500 MHz/V). spo_slope reads +6.38 to +23.8 % (+9.12 to +24.3 % before). spo_mismatch reads -17.24 to +15.26 ps with 2 of 12 samples outside, as before (-12.66 to +17.6 ps): the 25 uA offsets moved by about -2 ps at every corner (spo bench, tt -3.68 to -5.85 ps), and the lowest sample from -12.66 to -17.24 ps (25 uA, sample 5).
