@@ -28,7 +28,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # slice devices, widths in um at the short length
 SHORT = 0.13
 SWITCH_W, SWITCH_FINGERS = 6, 1
-SN_DUMMY_W, X_DUMMY_W = 2, 2
+SN_DUMMY_W = 2
+X_DUMMY_W = SN_DUMMY_W  # equal: unequal dummies moved the offset that the model sees
 INPUT_N, INPUT_P = 3, 1
 INVERTER_N, INVERTER_P = 2, 6
 # latch: wide where a pulse starts, narrow where it ends
