@@ -147,9 +147,31 @@ def pm_replica():
     _loop("pm_replica", "fc_mhz")
 
 
+# pump states of the pm_buffer deck: figure name, the deck's UP and DN levels, words
+PUMP_STATES = (("idle", "up0_dn0", "both main sources on X"), ("up", "up1_dn0", "UP alone on"),
+               ("dn", "up0_dn1", "DN alone on"), ("both", "up1_dn1", "UP and DN on"))
+
+
 def pm_buffer():
-    """Buffer loop in the macro: lowest margin over the window and its crossover."""
-    _loop("pm_buffer", "gbw_mhz")
+    """Buffer loop in the macro in each pump state: the lowest margin of each state over the
+    window, the lowest of all states and its crossover."""
+    lowest = []
+    for state, levels, words in PUMP_STATES:
+        points = []
+        for point in WINDOW:
+            plot = raw.plot(_path(f"pm_buffer_{levels}_{point:.2f}.raw"))
+            margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
+            progress(f"{words}, VCTRL {point:.2f} V: margin {margin:.2f} deg, "
+                     f"crossover {crossover * 1e-6:.2f} MHz")
+            points.append((point, margin, crossover))
+        point, margin, crossover = measure.lowest_margin(points)
+        progress(f"{words}: lowest margin at VCTRL {point:.2f} V")
+        figure(f"pm_{state}_deg", margin)
+        lowest.append((words, margin, crossover))
+    words, margin, crossover = measure.lowest_margin(lowest)
+    progress(f"lowest margin of all states: {words}")
+    figure("pm_deg", margin)
+    figure("gbw_mhz", crossover * 1e-6)
 
 
 BENCHES = {"function": function, "mismatch": mismatch, "pm_replica": pm_replica,

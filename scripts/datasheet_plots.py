@@ -94,17 +94,19 @@ def charge(run, out):
 
 def loops(run, out):
     figure, axes = plt.subplots(2, 2, figsize=(7.0, 4.6), sharex="col")
-    for column, bench in enumerate(("pm_replica", "pm_buffer")):
+    # the buffer's loop with UP alone on, its lowest-margin pump state
+    files = {"pm_replica": "pm_replica", "pm_buffer": "pm_buffer_up1_dn0"}
+    for column, bench in enumerate(files):
         for corner in CORNERS:
             for sel in RANGES:
-                path = os.path.join(folder(run, bench, corner, sel), f"{bench}_{LOOP_POINT:.2f}.raw")
+                path = os.path.join(folder(run, bench, corner, sel), f"{files[bench]}_{LOOP_POINT:.2f}.raw")
                 plot = raw.plot(path)
                 frequency, loop = np.real(plot.scale), np.asarray(plot["loop"])
                 style = "-" if sel else ":"
                 label = f"{corner}, {RANGES[sel]}"
                 axes[0, column].semilogx(frequency, 20 * np.log10(np.abs(loop)), style, label=label)
                 axes[1, column].semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), style)
-        title = "replica loop" if bench == "pm_replica" else "buffer loop"
+        title = "replica loop" if bench == "pm_replica" else "buffer loop, UP alone on"
         axes[0, column].set_title(f"{title}, VCTRL {LOOP_POINT:.2f} V")
         axes[0, column].axhline(0, color="grey", lw=0.5)
         axes[1, column].set_xlabel("frequency (Hz)")
