@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Unity-gain buffer for the idle switch node, with its hold capacitor} 40 -900 0 0 0.4 0.4 {}
-T {Class-A output: 200 uA source, the NMOS driver sinks well past 100 uA} 40 -860 0 0 0.25 0.25 {}
+T {Class-A output: 250 uA source; with UP alone the parked down sources draw up to 100 uA from X} 40 -860 0 0 0.25 0.25 {}
 T {4.7 k with 2.2 pF puts the Miller zero on the output pole of the 8.2 pF load} 40 -830 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -760 2 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -730 2 0 {name=p2 lab=VSS}
@@ -76,11 +76,11 @@ C {lab_pin.sym} 420 -250 0 1 {name=l17 lab=D2}
 C {lab_pin.sym} 380 -220 0 0 {name=l18 lab=D2}
 C {lab_pin.sym} 420 -190 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -220 0 1 {name=l20 lab=VSS}
-T {output stage, 200 uA; M5 width sets zero offset} 560 -580 0 0 0.2 0.2 {}
+T {output stage, 250 uA (100 VBP units), so that M5 keeps 150 uA with UP alone; M5 width sets zero offset} 560 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -520 0 0 {name=M6
 l=2u
-w=160u
-ng=80
+w=200u
+ng=100
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -91,8 +91,8 @@ C {lab_pin.sym} 620 -490 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 620 -520 0 1 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -220 0 0 {name=M5
 l=0.5u
-w=80u
-ng=20
+w=100u
+ng=25
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -20,18 +20,20 @@ MIRROR_UNIT = (12, 3, 3)
 MIRROR_ORDER = "ABBA"
 MIRROR_DUMMY = (4, 3, 1)
 
-SINK = (80, 0.5, 20)
+# output driver XM5: 100 um, in step with the 250 uA of XM6, which keeps the systematic offset near zero
+SINK = (100, 0.5, 25)
 
 # tail and output source rows, 2 um fingers at l = 2 um: XMT and the four XM6 pieces, with the
 # bottom of each row's Activ, its gate side and the tap its sources run to
 TAIL = (40, 2, 20)
 SOURCE_ROWS = [([TAIL, (26, 2, 13)], 22.6, "bottom", 25.8),
                ([(68, 2, 34)], 28.0, "top", 25.8),
-               ([(66, 2, 33)], 31.66, "bottom", 34.86)]
+               ([(66, 2, 33)], 31.66, "bottom", 34.86),
+               ([(40, 2, 20)], 37.06, "top", 34.86)]
 
 # floorplan
-VBP_TRUNK, VDD_TRUNK, OUT_TRUNK = -1.0, -2.0, 84.0
-RC_X = 88.0
+VBP_TRUNK, VDD_TRUNK, OUT_TRUNK = -1.0, -2.0, 90.0
+RC_X = 94.0
 OUT_VIA = (102.5, 17.0)
 CX_ORIGIN = (0.6, 0.8)
 CX_SIDE, CC_SIDE = 74, 38
@@ -239,7 +241,8 @@ def main(output=OUTPUT):
 
     # NWell over the source rows
     right = max(row[-1].right for row in devices) + 0.8
-    core.box("NWell", 0.2, SOURCE_ROWS[0][1] - 1.0, right, rails[-1] + 1.5)
+    top = max(device.y + device.h for row in devices for device in row)
+    core.box("NWell", 0.2, SOURCE_ROWS[0][1] - 1.0, right, max(rails[-1], top) + 1.5)
 
     # join the gates and taps to their trunks
     for y in gates:
