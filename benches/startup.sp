@@ -19,14 +19,14 @@ sassert reset_b 0 assert_on 0 reset_switch
 
 .save v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
 
-* Cap the step at 20 ns. No clock runs, the step control resolves the ramp and the releases,
-* and a 10 ns cap moved settle_us by at most 0.014 us (tt, extracted core).
-* With 40 ns the bias start-up during the ramp stopped on a timestep too small at ss_cold.
+* Cap the step at 10 ns. No clock runs, and the step control resolves the ramp and the releases.
+* With 20 ns, the bias start-up during the supply ramp stopped on a timestep too small at
+* ss_cold (0.41 us, VDD 0.47 V, trouble at IBIAS), and so did 40 ns on an earlier design.
 .control
 foreach vw 0.30 0.50
   alterparam v0=$vw
   reset
-  tran 1n 30.7u 0 20n
+  tran 1n 30.7u 0 10n
   write startup_{$vw}.raw v(vctrl) v(xdut.rep) v(xdut.x) v(xdut.vgp) v(xdut.vbp) v(reset_b)
 end
 .endc
