@@ -371,6 +371,11 @@ the schematic netlists. The records (``make ... CORE=extracted``) are listed aft
      - high
      - Equal 2 um dummies on SN and X; ff_hot at 100 uA open.
      - Own rows model_spo_held (-0.49 to +0.58 ps), model_spo_ff_hot_100u (+2.53 ps, pending); CI run of cb9f195, model and extracted.
+   * - I20
+     - Buffer margin 54.3 deg with UP alone on, 100 uA.
+     - low
+     - Output stage 250 uA, XM5 100 um.
+     - pm_buffer in four pump states, own row pm_buffer_up_alone and crossings: 60.8 deg at worst (CI run of 2b8c64d, extracted).
 
 Records outside CI
 ------------------

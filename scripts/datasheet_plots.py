@@ -106,7 +106,7 @@ def loops(run, out):
                 label = f"{corner}, {RANGES[sel]}"
                 axes[0, column].semilogx(frequency, 20 * np.log10(np.abs(loop)), style, label=label)
                 axes[1, column].semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), style)
-        title = "replica loop" if bench == "pm_replica" else "buffer loop, UP alone on"
+        title = "replica loop" if bench == "pm_replica" else "buffer, UP alone on"
         axes[0, column].set_title(f"{title}, VCTRL {LOOP_POINT:.2f} V")
         axes[0, column].axhline(0, color="grey", lw=0.5)
         axes[1, column].set_xlabel("frequency (Hz)")

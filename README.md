@@ -57,7 +57,7 @@ core's GDS.
 | mp_pfd | 40 x 40 um | 1,600 um2 | stock flow; up and down paths mirrored about the die's middle | signoff/mimic_pump.toml, pfd_flow |
 
 The areas are those that `signoff run` prints for each configuration in the CI run of
-cb9f195. Each configuration judges its block alone: DRC, LVS against build/lvs/CELL.spice
+2b8c64d. Each configuration judges its block alone: DRC, LVS against build/lvs/CELL.spice
 (the leaf netlists without their estimated wire loads, and for the core spice/mp_core.spice),
 capacitance extraction, and its row, with the block's neighbours in the macro as schematics.
 The core's planted layout fault (tests/faults/fault_layout.patch, slice 1's enable track bridged
@@ -68,7 +68,7 @@ and R23).
 
 ## Results
 
-The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit cb9f195
+The figures below come from the sign-off inside `.ci/run` on a fresh clone of commit 2b8c64d
 with an empty HOME (`signoff run signoff/mimic_pump.toml`), with the drawn core, buffer and
 bias as extracted (capacitance only), the PFD with its routed wiring from the stock flow's SPEF,
 and the loop filter as its schematic (leaf cells from xschem, PFD from Yosys). "Extracted" below
@@ -79,51 +79,61 @@ it occurred, and the range of all values after the status.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.73 % | tt, 100 uA | extracted | met (2.39 % to 8.73 %) |
-| function: the same at every corner | at most 15 % | 13.14 % | ss_hot, 100 uA | extracted | met (1.93 % to 13.14 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.76 % | tt, 100 uA | extracted | met (2.60 % to 8.76 %) |
+| function: the same at every corner | at most 15 % | 12.70 % | ss_hot, 100 uA | extracted | met (2.13 % to 12.70 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
 | mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.581 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +9.07 ps | ff_hot, 100 uA | extracted | met (-7.14 ps to +9.07 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.43 mV | ff_hot, 100 uA | extracted | met (2.19 mV to 2.43 mV) |
-| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.48 mV | ss_bcs_cold, 100 uA | extracted | met (3.39 mV to 3.48 mV) |
-| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 64.0 deg | ff_hot, 25 uA | extracted | met (64.0 deg to 73.0 deg) |
-| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.037 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed at ff_hot, 100 uA alone, unmet after three recorded attempts (-0.49 ps to +2.53 ps; see below) |
+| spo: static phase offset at 0.40 V | within +-12 ps | +9.06 ps | ff_hot, 100 uA | extracted | met (-7.09 ps to +9.06 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.42 mV | ff_hot, 100 uA | extracted | met (2.18 mV to 2.42 mV) |
+| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.46 mV | ss_bcs_cold, 100 uA | extracted | met (3.38 mV to 3.46 mV) |
+| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.8 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, lowest over the pump states idle, UP alone, DN alone and both on | at least 55 deg | 61.0 deg | ff_hot, 100 uA, UP alone | extracted | met (61.0 deg to 73.8 deg) |
+| pm_buffer_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C, and ff at 1.14 V, 85 C, bcs (signoff/mimic_pump_crossings.toml) | at least 55 deg | 60.8 deg | ss_bcs_hot, 100 uA, UP alone | extracted | met (60.8 deg to 68.2 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.35 us | ss_hot, 25 uA | extracted | met (2.40 us to 3.35 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.099 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.52 ps | ff_hot, 100 uA | model and extracted | missed at ff_hot, 100 uA alone, unmet after three recorded attempts (-0.47 ps to +2.52 ps; see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
 | flow_setup_slack: 5 % derate | at least 0 ns | 0.624 ns | tt | routed PFD | met |
 | flow_hold_slack: 5 % derate | at least 0 ns | 0.270 ns | tt | routed PFD | met |
 | stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
+| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.6 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.6 pA/rtHz) |
 | own acquire: from 0 V to 0.30 V | at most 4 us | 1.16 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.16 us) |
 | own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.398 mV | ff_hot, 25 uA | extracted | met (0.012 mV to 0.398 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +6.38 % | ff_hot, 100 uA | extracted | met (+6.38 % to +23.8 %) |
-| own spo_slope: signed slope error | at most +15 % | +23.8 % | ss_hot, 100 uA | extracted | missed (+6.38 % to +23.8 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | -17.24 ps | tt, 25 uA sample 5 | extracted | missed (-17.24 ps to +15.26 ps) |
-| own model_spo_held: model_spo at tt and ss_cold, both ranges | within +-2 ps | +0.58 ps | tt, 25 uA | model and extracted | met (-0.49 ps to +0.58 ps) |
-| own model_spo_held_ff_hot: model_spo at ff_hot, 25 uA | within +-2 ps | +0.42 ps | ff_hot, 25 uA | model and extracted | met |
-| own model_spo_ff_hot_100u: model_spo at ff_hot, 100 uA, against its best before the ripple repair | at most +2.19 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +6.57 % | ff_hot, 100 uA | extracted | met (+6.57 % to +23.7 %) |
+| own spo_slope: signed slope error | at most +15 % | +23.7 % | ss_hot, 100 uA | extracted | missed (+6.57 % to +23.7 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +19.16 ps | tt, 100 uA sample 3 | extracted | missed (-18.65 ps to +19.16 ps, 3 of 12 outside) |
+| own pm_buffer_up_alone: pm_buffer with UP alone on | at least 55 deg | 61.0 deg | ff_hot, 100 uA | extracted | met (61.0 deg to 73.8 deg) |
+| own pm_buffer_up_alone_crossing: the same at the three crossings (signoff/mimic_pump_crossings.toml) | at least 55 deg | 60.8 deg | ss_bcs_hot, 100 uA | extracted | met (60.8 deg to 68.2 deg) |
+| own model_spo_held: model_spo at tt and ss_cold, both ranges | within +-2 ps | +0.59 ps | tt, 25 uA | model and extracted | met (-0.47 ps to +0.59 ps) |
+| own model_spo_held_ff_hot: model_spo at ff_hot, 25 uA | within +-2 ps | +0.41 ps | ff_hot, 25 uA | model and extracted | met |
+| own model_spo_ff_hot_100u: model_spo at ff_hot, 100 uA, against its best before the ripple repair | at most +2.19 ps | +2.52 ps | ff_hot, 100 uA | model and extracted | missed |
 
 signoff's own table (build/signoff/mimic_pump/spec/table.md) says "on the schematic" for these
 rows, because the filter and the PFD have no layout in that configuration; the runs' cells.spice
 holds the extracted core, buffer and bias. The missed rows stand in `signoff/pending`:
 spo_mismatch, model_spo and model_spo_ff_hot_100u after three recorded attempts each, spo_slope
 after one attempt on the extracted core (three on the schematic) (`doc/failures.md`). model_spo
-misses at ff_hot, 100 uA alone (+2.53 ps); its own rows model_spo_held and model_spo_held_ff_hot
+misses at ff_hot, 100 uA alone (+2.52 ps); its own rows model_spo_held and model_spo_held_ff_hot
 hold the cases where it held before the ripple repair of 54139b3, and model_spo_ff_hot_100u holds
-ff_hot at 100 uA to its best before that repair, +2.19 ps (CI run of 6d1d2d1). The run ends SIGNOFF OPEN, `signoff run signoff/mimic_pump_crossings.toml`
-ends SIGNOFF PASS, and
+ff_hot at 100 uA to its best before that repair, +2.19 ps (CI run of 6d1d2d1). spo_mismatch has
+3 of 12 samples outside, where the run of cb9f195 had 2: the extracted buffer lists one device a
+finger, in an order that follows its layout, so the 250 uA output stage's layout drew the
+buffer's mismatch afresh in every sample. With the buffer's schematic in both designs, so with
+the same draws, the twelve offsets moved by at most 0.19 ps (`doc/failures.md`). The pm_buffer
+bench runs each pump state with VCTRL set through a choke that carries the pump current; UP alone
+is the lowest state at every corner, as the four down sources parked on X then draw the range
+current through the buffer's output. The run ends SIGNOFF OPEN, `signoff run
+signoff/mimic_pump_crossings.toml` ends SIGNOFF PASS, and
 `signoff run` ends SIGNOFF PASS for each drawn block (signoff/mp_core.toml, mp_ubuf, mp_bias,
 mp_lpf):
 
 | block, row | limit | worst | where | status |
 |---|---|---|---|---|
 | mp_core, mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | met |
-| mp_ubuf, pm_buffer with its load in the macro | at least 55 deg | 64.0 deg | ff_hot, 25 uA | met (64.0 to 72.8 deg) |
-| mp_bias, startup of the bias alone | at most 5 us | 3.08 us | ff_hot | met (2.44 to 3.08 us) |
+| mp_ubuf, pm_buffer with its load in the macro, every pump state | at least 55 deg | 61.0 deg | ff_hot, 100 uA, UP alone | met (61.0 to 73.7 deg) |
+| mp_bias, startup of the bias alone | at most 5 us | 3.07 us | ff_hot | met (2.48 to 3.07 us) |
 | mp_lpf, own lpf_named: against 2 kohm, 20 pF and 2 pF | at most 10 % | 1.42 % | tt | met |
 | mp_lpf, own lpf_layout: drawn against its schematic | at most 3 % | 0.33 % | ff_hot | met (0.24 to 0.33 %) |
 
@@ -133,44 +143,49 @@ The design failures met so far, with cause and fix, and the records of each atte
 
 ### CI time
 
-`.ci/run` on a fresh clone of commit cb9f195 with an empty HOME, alone on 8 cores, took 4570 s
-(76.2 min) and exited 0: the macro's spec stage 4049 s and its faults 301 s, and 220 s for the
+`.ci/run` on a fresh clone of commit 2b8c64d with an empty HOME, alone on 8 cores, took 5303 s
+(88.4 min) and exited 0: the macro's spec stage 4646 s and its faults 499 s, and 158 s for the
 rest (tools, the main job on the power bench, the flow, the build and the tests), with the four
 block configurations and the crossings configuration beside the macro. The 30 min aim (R25) is
 not met. The table below, from that run's folders (`python3 scripts/bench_minutes.py
-build/signoff/NAME`), adds up to 499 CPU minutes for the macro's spec stage, 62 min on 8 cores
+build/signoff/NAME`), adds up to 577 CPU minutes for the macro's spec stage, 72 min on 8 cores
 even if packed without a gap. In the CI run of 6d1d2d1 the acquire bench, listed first in the
 configuration, started about 40 min into the stage, so the order of the list does not set the
 order of the runs.
 
 | configuration | stage | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|---|---|
-| mimic_pump | spec | spo | 20 | 161.1 | 14.2 |
-| mimic_pump | spec | acquire | 8 | 122.8 | 27.9 |
-| mimic_pump | spec | model | 8 | 73.7 | 10.0 |
-| mimic_pump | spec | function | 8 | 66.5 | 9.1 |
-| mimic_pump | spec | ripple | 4 | 33.3 | 9.0 |
-| mimic_pump | spec | startup | 8 | 13.5 | 1.9 |
-| mimic_pump | faults | startup | 8 | 9.6 | 1.4 |
-| mimic_pump | spec | pm_buffer | 8 | 8.6 | 1.3 |
-| mimic_pump | spec | pm_replica | 8 | 7.9 | 1.5 |
-| mimic_pump | spec | mismatch | 38 | 7.6 | 0.3 |
-| mimic_pump | spec | hold | 8 | 1.7 | 0.3 |
-| mimic_pump | spec | power | 1 | 1.6 | 1.6 |
-| mimic_pump | faults | mismatch | 8 | 1.2 | 0.2 |
-| mimic_pump | spec | noise | 8 | 0.8 | 0.1 |
+| mimic_pump | spec | spo | 20 | 181.8 | 15.7 |
+| mimic_pump | spec | acquire | 8 | 150.9 | 33.7 |
+| mimic_pump | spec | model | 8 | 77.9 | 11.9 |
+| mimic_pump | spec | function | 8 | 62.5 | 8.9 |
+| mimic_pump | spec | ripple | 4 | 37.7 | 11.7 |
+| mimic_pump | spec | pm_buffer | 8 | 26.3 | 3.8 |
+| mimic_pump | spec | startup | 8 | 17.6 | 2.3 |
+| mimic_pump | faults | startup | 8 | 16.0 | 2.1 |
+| mimic_pump | spec | pm_replica | 8 | 9.7 | 2.1 |
+| mimic_pump | spec | mismatch | 38 | 8.2 | 0.3 |
+| mimic_pump | spec | hold | 8 | 2.2 | 0.4 |
+| mimic_pump | faults | mismatch | 8 | 1.4 | 0.3 |
+| mimic_pump | spec | power | 1 | 1.3 | 1.3 |
+| mimic_pump | spec | noise | 8 | 0.9 | 0.2 |
 | mimic_pump | spec, faults | pfd_tb, pfd_flow | 3 | 0.0 | 0.0 |
-| mimic_pump_crossings | spec | ripple | 2 | 34.1 | 22.0 |
-| mp_ubuf | spec | pm_buffer | 8 | 12.9 | 2.2 |
-| mp_core | spec | mismatch | 8 | 4.9 | 1.3 |
-| mp_bias | spec | startup | 4 | 2.0 | 0.8 |
-| mp_lpf | spec | lpf | 4 | 1.1 | 0.6 |
+| mimic_pump_crossings | spec | pm_buffer | 6 | 45.5 | 17.4 |
+| mimic_pump_crossings | spec | ripple | 2 | 32.0 | 21.2 |
+| mp_ubuf | spec | pm_buffer | 8 | 39.0 | 5.3 |
+| mp_core | spec | mismatch | 8 | 3.1 | 0.7 |
+| mp_bias | spec | startup | 4 | 1.7 | 0.5 |
+| mp_lpf | spec | lpf | 4 | 0.8 | 0.4 |
 
 The model bench's three own rows (model_spo_held, model_spo_held_ff_hot, model_spo_ff_hot_100u)
-share the model bench's runs and add none. Against the CI run of 54139b3 (475 CPU minutes in the
-spec stage, 4303 s in all) the macro's spec stage took 24 CPU minutes more, most of it in function
-(+8.7), model (+7.1), acquire (+5.8) and ripple (+4.5); the design change of cb9f195 is two dummy
-widths, and these differences were not traced.
+and pm_buffer_up_alone share their benches' runs and add none. The pm_buffer bench now runs four
+pump states a point (26.3 CPU minutes in the macro, against 8.6 with one state in the CI run of
+cb9f195); one run took 2.2 min in a signoff sim of ff_hot, 100 uA, so most of the 17.4 min of the
+longest crossings run is waiting for a core beside the macro. startup's 10 ns step took its
+spec runs from 13.5 to 17.6 CPU minutes. Against the CI run of cb9f195 (499 CPU minutes, 4570 s
+in all) the spo (+20.7) and acquire (+28.1) benches also took longer, with the same decks and a
+buffer change only; that was not traced. An earlier CI run of the same design on 9488c58, with
+the 20 ns startup step, failed at startup after 4555 s, with 499 CPU minutes in the spec stage.
 
 ## Departures from the plan
 
@@ -197,12 +212,14 @@ widths, and these differences were not traced.
 - C_X is 8.2 pF instead of about 1.5 pF. With 1.5 pF, X moved during the skew part of a pulse and the
   charge slope near zero skew was 17 to 25 % low; 6 pF with 4 um SN dummies let the ripple reach
   4.9 mV with slow transistors and bcs passives (doc/failures.md).
-- mp_ubuf's input pair is 160 um / 0.5 um in 32 fingers, its mirror 24 um / 3 um and its output
-  device 80 um. The X offset sigma is 0.43 mV with mismatch in mp_ubuf alone and 0.70 mV with
+- mp_ubuf's input pair is 160 um / 0.5 um in 32 fingers, its mirror 24 um / 3 um, and its
+  output stage a 250 uA source (XM6, 200 um / 2 um) over the 100 um driver XM5, so that XM5
+  keeps 150 uA when UP alone is on and the four down sources parked on X draw 100 uA through it.
+  The X offset sigma is 0.43 mV with mismatch in mp_ubuf alone and 0.70 mV with
   mismatch in every block, and each mV of X above VCTRL moves the offset by about -3.8 ps
-  (25 uA) and -3.2 ps (100 uA) (`make spo-split CORE=extracted`, commit f217e1d, six samples at
-  tt, extracted core). Its loop crosses over at 23.4 to 34.2 MHz (pm_buffer bench,
-  CI run of cb9f195), not 80 MHz: X is held by C_X and
+  (25 uA) and -3.2 ps (100 uA) (`make spo-split CORE=extracted`, commit f217e1d with the earlier
+  200 uA output stage, six samples at tt, extracted core). Its loop crosses over at 22.5 to
+  44.9 MHz over the pump states (pm_buffer bench, CI run of 2b8c64d), not 80 MHz: X is held by C_X and
   by the 4 pF of the spike filter, so the buffer only has to restore X between pulses.
 - The switches steer into an inner node SN with R1 (222 ohm rppd, 8 um x 6 um) to OUT and 4 pF
   from SN to X. SN holds the gate-edge charge of each switching instant and OUT gets its average;
@@ -250,7 +267,8 @@ signoff/: `signoff/mimic_pump.toml` (the macro, on the extracted core, buffer an
 beside it on one core each, the drawn blocks alone (`signoff/mp_core.toml`,
 `signoff/mp_ubuf.toml`, `signoff/mp_bias.toml` and `signoff/mp_lpf.toml`) and the macro at the
 crossings that the locked corners leave out (`signoff/mimic_pump_crossings.toml`: the ripple row
-with slow transistors and bcs passives at 1.14 V, 0 and 85 C).
+with slow transistors and bcs passives at 1.14 V, 0 and 85 C, and the buffer's margin there and
+with fast transistors and bcs passives at 1.14 V and 85 C).
 
 `make spo-point CORE=extracted` runs the spo bench once in each range at tt without mismatch on
 the drawn blocks' extracted netlists (scripts/spo_point.py), about 8 min on two cores, which
@@ -263,9 +281,9 @@ deliberate test bug, and each must turn a passing row into a failing one.
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of cb9f195) |
-| tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (5.08 to 21.75 % over the corners and ranges, every point outside, CI run of cb9f195) |
-| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs, CI run of cb9f195) |
+| tests/faults/fault_circuit_startup.patch | mp_ramp's inputs swapped alike in the core's schematic and layout (LVS still matches) | startup (6.10 us at every point, CI run of 2b8c64d) |
+| tests/faults/fault_circuit_model.patch | slice 1's main down source XMDS1 in mp_isrc drawn with four fingers instead of five, alike in schematic and layout (LVS still matches); it moves the model's dn table, which the model bench takes from the DC block bench: at 0.40 V and tt from -25.10 to -20.21 uA (25 uA) and from -100.34 to -95.46 uA (100 uA) (the model bench's DC block bench at tt on a patched copy of commit d56b661, extracted core) | mismatch (5.08 to 21.75 % over the corners and ranges, every point outside, CI run of 2b8c64d) |
+| tests/faults/fault_logic.patch | flop_dn's reset pin on the RESET_B port instead of the both-set clear | logic_bench (490 mismatched outputs, CI run of 2b8c64d) |
 | tests/faults/fault_layout.patch (signoff/mp_core.toml) | slice 1's enable track bridged to RANGE | LVS of mp_core |
 
 ## PFD and its flow

@@ -73,39 +73,42 @@ Each row of the specification, with its limit and the worst value over the four 
 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ss_hot at 1.14 V and 85 C, ff_hot at 1.26 V and 85 C)
 and both ranges. The transistor rows simulate the drawn core, buffer and bias as extracted
 (capacitance) with the loop filter as its schematic and the PFD with its routed wiring. The
-figures come from the sign-off inside `.ci/run` on a fresh clone of commit cb9f195 (`signoff run
-signoff/mimic_pump.toml`, and `signoff/mimic_pump_crossings.toml` for ripple_crossing), and the
+figures come from the sign-off inside `.ci/run` on a fresh clone of commit 2b8c64d (`signoff run
+signoff/mimic_pump.toml`, and `signoff/mimic_pump_crossings.toml` for the crossing rows), and the
 curves below from the raw files of that run.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.73 % | tt, 100 uA | extracted | met (2.39 % to 8.73 %) |
-| function: the same at every corner | at most 15 % | 13.14 % | ss_hot, 100 uA | extracted | met (1.93 % to 13.14 %) |
+| function_tt: gain error of charge per unit skew, tt | at most 15 % | 8.76 % | tt, 100 uA | extracted | met (2.60 % to 8.76 %) |
+| function: the same at every corner | at most 15 % | 12.70 % | ss_hot, 100 uA | extracted | met (2.13 % to 12.70 %) |
 | mismatch over 0.30 to 0.50 V | at most 3 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
 | mismatch sigma, 100 uA, 0.40 V, 30 samples | at most 1.5 % | 0.581 % | tt, 100 uA, sigma of 30 samples | extracted | met |
-| spo: static phase offset at 0.40 V | within +-12 ps | +9.07 ps | ff_hot, 100 uA | extracted | met (-7.14 ps to +9.07 ps) |
-| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.43 mV | ff_hot, 100 uA | extracted | met (2.19 mV to 2.43 mV) |
-| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.48 mV | ss_bcs_cold, 100 uA | extracted | met (3.39 mV to 3.48 mV) |
-| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.9 deg) |
-| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, UP and DN low | at least 55 deg | 64.0 deg | ff_hot, 25 uA | extracted | met (64.0 deg to 73.0 deg) |
-| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.37 us | ss_hot, 25 uA | extracted | met (2.41 us to 3.37 us) |
-| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.037 mW | tt, 100 uA | extracted | met |
-| model_spo: model offset minus the transistors' | within +-2 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed at ff_hot, 100 uA alone, unmet after three recorded attempts (-0.49 ps to +2.53 ps; see below) |
+| spo: static phase offset at 0.40 V | within +-12 ps | +9.06 ps | ff_hot, 100 uA | extracted | met (-7.09 ps to +9.06 ps) |
+| ripple on VCTRL, 100 uA, 0.40 V | at most 4 mV | 2.42 mV | ff_hot, 100 uA | extracted | met (2.18 mV to 2.42 mV) |
+| ripple_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C (signoff/mimic_pump_crossings.toml) | at most 4 mV | 3.46 mV | ss_bcs_cold, 100 uA | extracted | met (3.38 mV to 3.46 mV) |
+| pm_replica: phase margin, replica loop, 0.30 to 0.50 V | at least 55 deg | 70.6 deg | ff_hot, 25 uA | extracted | met (70.6 deg to 94.8 deg) |
+| pm_buffer: phase margin, buffer, 0.30 to 0.50 V, lowest over the pump states idle, UP alone, DN alone and both on | at least 55 deg | 61.0 deg | ff_hot, 100 uA, UP alone | extracted | met (61.0 deg to 73.8 deg) |
+| pm_buffer_crossing: the same, ss at 1.14 V with bcs passives, 0 and 85 C, and ff at 1.14 V, 85 C, bcs (signoff/mimic_pump_crossings.toml) | at least 55 deg | 60.8 deg | ss_bcs_hot, 100 uA, UP alone | extracted | met (60.8 deg to 68.2 deg) |
+| startup: settling after RESET_B, power-up and during operation | at most 5 us | 3.35 us | ss_hot, 25 uA | extracted | met (2.40 us to 3.35 us) |
+| power: supply power, 100 uA, 160 MHz | at most 1.4 mW | 1.099 mW | tt, 100 uA | extracted | met |
+| model_spo: model offset minus the transistors' | within +-2 ps | +2.52 ps | ff_hot, 100 uA | model and extracted | missed at ff_hot, 100 uA alone, unmet after three recorded attempts (-0.47 ps to +2.52 ps; see below) |
 | logic_bench: PFD bench, mismatched outputs | 0 | 0 | tt | PFD netlist | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | tt | PFD netlist | met |
 | flow_violations: PFD stock flow, after detailed routing | 0 | 0 | tt | routed PFD | met |
 | flow_setup_slack: 5 % derate | at least 0 ns | 0.624 ns | tt | routed PFD | met |
 | flow_hold_slack: 5 % derate | at least 0 ns | 0.270 ns | tt | routed PFD | met |
 | stretch: mismatch at the worst corner | at most 1 % | 0.451 % | ss_hot, 100 uA | extracted | met (0.031 % to 0.451 %) |
-| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.5 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.5 pA/rtHz) |
+| stretch: output noise at 1 MHz (estimate from .noise) | at most 20 pA/rtHz | 16.6 pA/rtHz | ff_hot, 100 uA | extracted | met (4.3 pA/rtHz to 16.6 pA/rtHz) |
 | own acquire: from 0 V to 0.30 V | at most 4 us | 1.16 us | ss_cold, 25 uA | extracted | met (0.26 us to 1.16 us) |
 | own hold: VCTRL drift over 10 us of reset | at most 2 mV | 0.398 mV | ff_hot, 25 uA | extracted | met (0.012 mV to 0.398 mV) |
-| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +6.38 % | ff_hot, 100 uA | extracted | met (+6.38 % to +23.8 %) |
-| own spo_slope: signed slope error | at most +15 % | +23.8 % | ss_hot, 100 uA | extracted | missed (+6.38 % to +23.8 %) |
-| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | -17.24 ps | tt, 25 uA sample 5 | extracted | missed (-17.24 ps to +15.26 ps) |
-| own model_spo_held: model_spo at tt and ss_cold, both ranges | within +-2 ps | +0.58 ps | tt, 25 uA | model and extracted | met (-0.49 ps to +0.58 ps) |
-| own model_spo_held_ff_hot: model_spo at ff_hot, 25 uA | within +-2 ps | +0.42 ps | ff_hot, 25 uA | model and extracted | met |
-| own model_spo_ff_hot_100u: model_spo at ff_hot, 100 uA, against its best before the ripple repair | at most +2.19 ps | +2.53 ps | ff_hot, 100 uA | model and extracted | missed |
+| own spo_gain_low: signed slope error, dead-zone guard | at least -15 % | +6.57 % | ff_hot, 100 uA | extracted | met (+6.57 % to +23.7 %) |
+| own spo_slope: signed slope error | at most +15 % | +23.7 % | ss_hot, 100 uA | extracted | missed (+6.57 % to +23.7 %) |
+| own spo_mismatch: offset, 6 fixed-seed samples a range | within +-12 ps | +19.16 ps | tt, 100 uA sample 3 | extracted | missed (-18.65 ps to +19.16 ps, 3 of 12 outside) |
+| own pm_buffer_up_alone: pm_buffer with UP alone on | at least 55 deg | 61.0 deg | ff_hot, 100 uA | extracted | met (61.0 deg to 73.8 deg) |
+| own pm_buffer_up_alone_crossing: the same at the three crossings (signoff/mimic_pump_crossings.toml) | at least 55 deg | 60.8 deg | ss_bcs_hot, 100 uA | extracted | met (60.8 deg to 68.2 deg) |
+| own model_spo_held: model_spo at tt and ss_cold, both ranges | within +-2 ps | +0.59 ps | tt, 25 uA | model and extracted | met (-0.47 ps to +0.59 ps) |
+| own model_spo_held_ff_hot: model_spo at ff_hot, 25 uA | within +-2 ps | +0.41 ps | ff_hot, 25 uA | model and extracted | met |
+| own model_spo_ff_hot_100u: model_spo at ff_hot, 100 uA, against its best before the ripple repair | at most +2.19 ps | +2.52 ps | ff_hot, 100 uA | model and extracted | missed |
 
 ### Small-skew gain
 
@@ -117,12 +120,12 @@ gain is that of the function row.
 
 | corner | 25 uA: gain | offset | 100 uA: gain | offset |
 |---|---|---|---|---|
-| tt | 1.106 | -5.85 ps | 1.190 | +5.05 ps |
-| ss_cold | 1.129 | -1.13 ps | 1.179 | +7.69 ps |
-| ss_hot | 1.104 | -7.14 ps | 1.238 | +2.51 ps |
-| ff_hot | 1.122 | -6.35 ps | 1.064 | +9.07 ps |
+| tt | 1.105 | -5.85 ps | 1.190 | +5.02 ps |
+| ss_cold | 1.128 | -1.12 ps | 1.179 | +7.66 ps |
+| ss_hot | 1.102 | -7.09 ps | 1.237 | +2.53 ps |
+| ff_hot | 1.122 | -6.34 ps | 1.066 | +9.06 ps |
 
-The gain is 1.06 to 1.24. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
+The gain is 1.07 to 1.24. Scratch runs on the extracted core (doc/failures.md, slope entry) showed
 the width difference of the PFD's UP and DN growing 1.19 to 1.22 times as fast as the skew,
 because UP and DN have not reached VDD when the shortest pulse ends, with the slices adding 0.02
 to 0.03 with 4 um dummies; the 2 um dummies on SN and X add about 0.02 more at tt, 100 uA (1.168
@@ -143,8 +146,8 @@ second pass; dashed: the range current):
 
 ![net charge over skew](datasheet_charge.png)
 
-Loop gain of the replica servo and of the buffer (pm_replica and pm_buffer benches; solid 100 uA,
-dotted 25 uA):
+Loop gain of the replica servo and of the buffer (pm_replica and pm_buffer benches, the buffer
+with UP alone on, its lowest-margin pump state; solid 100 uA, dotted 25 uA):
 
 ![loop gains](datasheet_loops.png)
 
@@ -153,8 +156,8 @@ Ripple on VCTRL over one cycle at the zero-charge skew, 100 uA range (ripple ben
 ![ripple](datasheet_ripple.png)
 
 The curves are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the raw files
-of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 134 to
-156 uV, a reference spur of -73.6 to -72.2 dBc (worst ff_hot) for a VCO of 500 MHz/V; use these
+of the sign-off run named above. The same command prints the ripple's part at 160 MHz: 137 to
+157 uV, a reference spur of -73.4 to -72.2 dBc (worst ff_hot) for a VCO of 500 MHz/V; use these
 figures, not the model's, for the spur. With 4 um dummies on SN and X (CI run of 6d1d2d1) it was
 18.3 to 93.4 uV, -90.9 to -76.7 dBc, with a larger peak-to-peak ripple; the 2 um dummies that bring
 the ripple within its row with slow transistors and bcs passives cost that part of the spur
@@ -203,25 +206,25 @@ The model bench (`model`) builds the parameters, runs the spo bench's search (on
 ps either side of zero skew) on the transistors and the same search on the model, and prints the
 difference; nothing of the model is set from that transistor run. It also prints the worst error of
 the model's charge per cycle with VCTRL and X held against the held transient at its skews, and
-the model's ripple at its zero-charge skew (CI run of cb9f195, every corner, extracted core, buffer and bias, routed PFD):
+the model's ripple at its zero-charge skew (CI run of 2b8c64d, every corner, extracted core, buffer and bias, routed PFD):
 
 | corner | range | transistors (ps) | model (ps) | difference (ps) | held charge error (fC) | model ripple (mV) |
 |---|---|---|---|---|---|---|
-| tt | 25 uA | -5.69 | -5.10 | +0.58 | -0.0011 | 0.54 |
-| tt | 100 uA | +4.77 | +5.08 | +0.32 | -0.0096 | 2.45 |
+| tt | 25 uA | -5.69 | -5.10 | +0.59 | -0.0011 | 0.54 |
+| tt | 100 uA | +4.75 | +5.09 | +0.34 | -0.0096 | 2.45 |
 | ss_cold | 25 uA | -1.06 | -0.61 | +0.45 | -0.0006 | 0.51 |
-| ss_cold | 100 uA | +7.10 | +6.61 | -0.49 | -0.0074 | 2.44 |
-| ss_hot | 25 uA | -6.81 | -6.41 | +0.40 | +0.0022 | 0.50 |
-| ss_hot | 100 uA | +2.38 | +1.91 | -0.47 | -0.0071 | 2.37 |
-| ff_hot | 25 uA | -6.39 | -5.97 | +0.42 | +0.0027 | 0.65 |
-| ff_hot | 100 uA | +8.36 | +10.89 | +2.53 | -0.0162 | 2.62 |
+| ss_cold | 100 uA | +7.08 | +6.61 | -0.47 | -0.0073 | 2.44 |
+| ss_hot | 25 uA | -6.76 | -6.41 | +0.35 | +0.0022 | 0.50 |
+| ss_hot | 100 uA | +2.35 | +1.92 | -0.44 | -0.0071 | 2.37 |
+| ff_hot | 25 uA | -6.38 | -5.97 | +0.41 | +0.0027 | 0.65 |
+| ff_hot | 100 uA | +8.35 | +10.87 | +2.52 | -0.0163 | 2.61 |
 
-The model is within -0.49 to +0.58 ps of the transistors at seven of the eight points. At ff_hot,
-100 uA it reads +2.53 ps later, outside the +-2 ps of model_spo and above +2.19 ps, its figure
+The model is within -0.47 to +0.59 ps of the transistors at seven of the eight points. At ff_hot,
+100 uA it reads +2.52 ps later, outside the +-2 ps of model_spo and above +2.19 ps, its figure
 before the ripple repair; that case is unmet after three recorded attempts and stands open
 (doc/failures.md). With VCTRL and X held, the model's charge matches within 0.017 fC there too; the
-difference comes with X free. The transistors' ripple bench reads 2.19 to 2.43 mV at 100 uA in the
-same run, against the model's 2.37 to 2.62 mV.
+difference comes with X free. The transistors' ripple bench reads 2.18 to 2.42 mV at 100 uA in the
+same run, against the model's 2.37 to 2.61 mV.
 
 `make model-records CORE=extracted` (commit f217e1d, tt, parameters from block simulations on
 the extracted core and the routed PFD) puts the model in a loop with a linear VCO of 500 MHz/V

@@ -261,3 +261,15 @@ Attempts (`signoff sim signoff/mimic_pump.toml model`, extracted core, buffer an
 What is left at ff_hot, 100 uA (traced at +10 ps skew on the kept design): the transistors' charge per cycle rises with skew faster with X free than with X held (0.129 against 0.122 fC/ps), the model's slower (0.110 fC/ps). X between pulses sits 0.07 mV higher in the model, whose buffer offset is linearised from X held at its input (-0.50 mV, against -0.56 mV in unity gain), and X's waveform at the pulse's end runs about 25 ps ahead of the transistors'. The difference builds up during the pulse and in the nanosecond after it.
 
 CI run of cb9f195 (fresh clone, empty HOME, alone, exit 0 after 4570 s): model_spo -0.49 to +0.58 ps at seven points and +2.53 ps at ff_hot, 100 uA (model_spo_held and model_spo_held_ff_hot met; model_spo_ff_hot_100u and model_spo open); ss_hot at 100 uA, outside at +2.82 ps in the run of 54139b3, reads -0.47 ps. ripple_crossing 3.39 to 3.48 mV, ripple 2.19 to 2.43 mV, function at most 13.14 %, pm_buffer at least 64.0 deg, and every drawn block's configuration SIGNOFF PASS. The ripple's part at 160 MHz fell from 302 to 335 uV to 134 to 156 uV (-72.2 dBc at worst for 500 MHz/V). spo_slope reads +6.38 to +23.8 % (+9.12 to +24.3 % before). spo_mismatch reads -17.24 to +15.26 ps with 2 of 12 samples outside, as before (-12.66 to +17.6 ps): the 25 uA offsets moved by about -2 ps at every corner (spo bench, tt -3.68 to -5.85 ps), and the lowest sample from -12.66 to -17.24 ps (25 uA, sample 5).
+
+## mp_ubuf: 54.3 deg of buffer margin with UP alone on, 100 uA
+The pm_buffer bench held UP and DN low, both main pairs parked on X, and VCTRL through 1 Gohm, which cannot carry a pump current; the buffer was judged in the idle state alone. With UP alone on, the four main down sources stay parked on X and draw the range current from the buffer's class-A output, so at 100 uA the NMOS driver XM5 kept 100 of the 200 uA of XM6 and the output pole moved down. On the design of 0998ac6 (signoff sim, extracted core, buffer and bias, the bench of that commit with VCTRL set through a 1 MH choke and all four pump states) the lowest margins with UP alone were 54.25 deg at ff_hot, 53.94 deg at ss with bcs passives at 1.14 V and 85 C, 54.16 deg at ff with bcs passives at 1.14 V and 85 C, and 54.32 deg in mp_ubuf's own configuration at ff_hot; the idle state read 64.0 deg and DN alone 70.95 deg at ff_hot.
+
+Fix: XM6 200 um (250 uA, 100 VBP units) and XM5 100 um in 25 fingers, in the same ratio, so the systematic offset is unchanged (X - VCTRL -0.56 mV idle at ff_hot, 0.40 V, in both). XM5 keeps 150 uA with UP alone. The layout has a fourth XM6 row and five more XM5 fingers in the same 118.4 x 75.4 um. A 300 uA stage was also simulated on the schematic (67.8 deg at ff_hot, UP alone, 100 uA, against 63.3 deg for 250 uA and 56.4 deg for 200 uA there); 250 uA was kept for the power, 1.099 mW at tt (signoff sim, extracted), against 1.037 mW before.
+
+The listed misses against the fix (signoff sim, extracted, scratch worktree): model_spo +2.52 ps at ff_hot, 100 uA (+2.53 ps before); spo_slope +6.57 to +23.7 % (+6.38 to +23.8 %). spo_mismatch read -18.65 to +19.16 ps with 3 of 12 outside (-17.24 to +15.26 ps, 2 outside, before). The extracted buffer lists one device a finger, in an order that follows the layout, so the new layout draws the buffer's mismatch afresh in every sample. With the buffer's schematic netlist in both designs (`scripts/spo_split.py --blocks all`, extracted core and bias, tt, seeds 1 to 6, both ranges, run in scratch copies whose record.py kept mp_ubuf's schematic), the draws are the same and the twelve offsets of the new design differ from the old by at most 0.19 ps (worst 100 uA seed 3: +17.95 against +18.04 ps). The change itself does not worsen the row; the samples of the sign-off are other chips as far as the buffer goes.
+
+CI run of 2b8c64d (fresh clone, empty HOME, alone, exit 0 after 5303 s; the first run, of 9488c58, stopped in the startup bench: next entry): pm_buffer 61.0 to 73.8 deg, UP alone the lowest state at every corner and range; pm_buffer_crossing 60.8 to 68.2 deg; mp_ubuf's configuration 61.0 to 73.7 deg; power 1.099 mW; model_spo +2.52 ps at ff_hot, 100 uA, and -0.47 to +0.59 ps elsewhere; spo_slope +6.57 to +23.7 %; spo_mismatch -18.65 to +19.16 ps, 3 of 12 outside; function at most 12.70 %; ripple 2.18 to 2.42 mV and ripple_crossing 3.38 to 3.46 mV; every drawn block's configuration and the crossings SIGNOFF PASS; the faults caught, 3 of 3.
+
+## Benches: startup stopped on a too small time step at ss_cold
+With the 250 uA buffer, the startup bench stopped at ss_cold in both ranges on "Timestep too small" at 0.41 us, during the supply ramp (VDD 0.47 V, trouble at IBIAS, which follows VDD while the bias is still in weak inversion), in the CI run of 9488c58; the start-up row and its planted fault could not be judged, and the run failed. The bench had capped the step at 20 ns, after 40 ns had stopped the same way on an earlier design. With a 10 ns cap the ramp runs through at every corner (signoff sim, extracted core, buffer and bias: 2.40 to 3.35 us, ss_hot worst).
