@@ -128,16 +128,24 @@ def noise():
     figure("in_1mhz_pa", value * 1e12)
 
 
-def _loop(bench, crossover_name):
-    """Lowest phase margin over the window and its crossover, from one loop gain per point."""
+def _window_margin(name, title=""):
+    """(point, margin, crossover) of the lowest margin over the window, from one loop gain a
+    point in NAME_<point>.raw; title, if any, leads each line that it prints."""
+    lead = f"{title}, " if title else ""
     points = []
     for point in WINDOW:
-        plot = raw.plot(_path(f"{bench}_{point:.2f}.raw"))
+        plot = raw.plot(_path(f"{name}_{point:.2f}.raw"))
         margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
-        progress(f"VCTRL {point:.2f} V: margin {margin:.2f} deg, crossover {crossover * 1e-6:.2f} MHz")
+        progress(f"{lead}VCTRL {point:.2f} V: margin {margin:.2f} deg, crossover {crossover * 1e-6:.2f} MHz")
         points.append((point, margin, crossover))
     point, margin, crossover = measure.lowest_margin(points)
-    progress(f"lowest margin at VCTRL {point:.2f} V")
+    progress(f"{title + ': ' if title else ''}lowest margin at VCTRL {point:.2f} V")
+    return point, margin, crossover
+
+
+def _loop(bench, crossover_name):
+    """Lowest phase margin over the window and its crossover, from one loop gain per point."""
+    _, margin, crossover = _window_margin(bench)
     figure("pm_deg", margin)
     figure(crossover_name, crossover * 1e-6)
 
@@ -157,15 +165,7 @@ def pm_buffer():
     window, the lowest of all states and its crossover."""
     lowest = []
     for state, levels, words in PUMP_STATES:
-        points = []
-        for point in WINDOW:
-            plot = raw.plot(_path(f"pm_buffer_{levels}_{point:.2f}.raw"))
-            margin, crossover = measure.phase_margin(plot.scale, plot["loop"])
-            progress(f"{words}, VCTRL {point:.2f} V: margin {margin:.2f} deg, "
-                     f"crossover {crossover * 1e-6:.2f} MHz")
-            points.append((point, margin, crossover))
-        point, margin, crossover = measure.lowest_margin(points)
-        progress(f"{words}: lowest margin at VCTRL {point:.2f} V")
+        _, margin, crossover = _window_margin(f"pm_buffer_{levels}", words)
         figure(f"pm_{state}_deg", margin)
         lowest.append((words, margin, crossover))
     words, margin, crossover = measure.lowest_margin(lowest)
